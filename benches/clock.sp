@@ -1,0 +1,18 @@
+weirtrim clock at codes 0, 32 and 63
+.include cells.inc
+.include macro.inc
+.include sel_static.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(xdut.n1) v(xdut.n2) v(xdut.x2) i(vsup) i(vib)
+foreach code 0 32 63
+  alterparam code = $code
+  reset
+  tran 0.1n 6u 0 0.5n
+  wrdata clock_$code v(clk) v(xdut.n1) v(xdut.n2) v(xdut.x2) i(vsup) i(vib)
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,37 @@
+* FDNR oscillator core
+
+.subckt osc_core n1 n2 x1 x2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd vss nbias pbias
+
+* conveyors
+xu1 n1 x1 x1 n2 vdd vss nbias pbias ccii_n
+xu2 n2 x2 x2 n2 vdd vss nbias pbias ccii_p
+
+* grounded capacitors, top plate on the signal
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF, C1 = (1 + delta) C2 with delta near 0.22
+xc2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85  $ 1.8 pF with Cz of both conveyors added on top
+
+* floating R2
+xr2_0 x2 r2_1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0  $ 13 narrow pieces, one length with the R1 ladder
+xr2_1 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_2 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_3 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_4 r2_4 r2_5 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_5 r2_5 r2_6 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_6 r2_6 r2_7 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_7 r2_7 r2_8 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_8 r2_8 r2_9 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_9 r2_9 r2_10 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_10 r2_10 r2_11 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_11 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2_12 r2_12 n1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+
+* trim resistor R1
+xr1 x1 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vss r1_ladder
+
+* estimated wire loads
+cwn1 n1 vss 15f
+cwn2 n2 vss 15f
+cwx1 x1 vss 10f
+cwx2 x2 vss 8f
+
+.ends osc_core

@@ -1,0 +1,105 @@
+* Mid-rail buffer and preset references
+
+* Amplifier input stage
+.subckt vmid_buf_stage plus minus first rail vdd vss pbias off
+xrail rail off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtail tail pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinm diode minus tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp first plus tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xloadd diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadm first diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends vmid_buf_stage
+
+* Amplifier output slice, 10 uA
+.subckt vmid_buf_slice out first rail vdd vss pbias
+xsource out pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsinka out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkb out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends vmid_buf_slice
+
+* Flipped voltage follower, 50 uA
+.subckt vmid_buf_fvf gate x xgate out vdd vss pbias
+xsource1 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource2 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource5 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollow x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends vmid_buf_fvf
+
+.subckt vmid_buf vdd vss en_int pre nbias pbias vmid vamp vpre1 vpre2
+
+* enable and preset inverters
+xenp en_b en_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenn en_b en_int vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xprep pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpren pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* divider
+xdivsw top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 top t1 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr2 t1 t2 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr3 t2 t3 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr4 t3 t4 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr5 t4 t5 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr6 t5 t6 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr7 t6 t7 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr8 t7 t8 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr9 t8 t9 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr10 t9 t10 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr11 t10 vamp vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr12 vamp vref vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr13 vref b1 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr14 b1 b2 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr15 b2 b3 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr16 b3 b4 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr17 b4 b5 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xr18 b5 vss vss sky130_fd_pr__res_high_po w=0.5 l=45
+xcamp vamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* vmid loop
+xamp vref vmid first0 rail0 vdd vss pbias en_b vmid_buf_stage
+xampout gate first0 rail0 vdd vss pbias vmid_buf_slice
+xcc0 first0 zero0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xrz0 zero0 gate vss sky130_fd_pr__res_high_po w=0.5 l=4
+xfvf gate x x vmid vdd vss pbias vmid_buf_fvf
+xgoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xxoff x en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmoff vmid en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwire vmid vss 50f
+
+* preset driver for n1
+xpre1 vamp vpre1 first1 rail1 vdd vss pbias pre_b vmid_buf_stage
+xpre1a drive1 first1 rail1 vdd vss pbias vmid_buf_slice
+xpre1b drive1 first1 rail1 vdd vss pbias vmid_buf_slice
+xcc1 first1 zero1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrz1 zero1 drive1 vss sky130_fd_pr__res_high_po w=0.5 l=4
+xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* preset driver for n2
+xpre2 vamp fb first2 rail2 vdd vss pbias pre_b vmid_buf_stage
+xpre2a drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2b drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2c drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2d drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2e drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2f drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrz2 zero2 drive2 vss sky130_fd_pr__res_high_po w=0.5 l=4
+xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsense vpre2 pre sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xf2 f1 fb vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg1 fb g1 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg2 g1 g2 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg3 g2 g3 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg4 g3 g4 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg5 g4 g5 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg6 g5 g6 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg7 g6 g7 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg8 g7 g8 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg9 g8 vmid vss sky130_fd_pr__res_high_po w=0.5 l=30
+
+.ends vmid_buf

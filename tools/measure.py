@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Clock and envelope measurements on ngspice waveforms."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_TOLERANCE = 0.02
+TRIM_START = 2.0e-6
+TRIM_DWELL = 1.0e-6
+TRIM_SKIP = 0.3e-6
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled or too short for the measurement."""
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: no header of vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(values)} values under {len(names)} names")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: fewer than three samples")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: non-finite values or time running backwards")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, by linear interpolation."""
+    above = value > level
+    found = np.flatnonzero(above[1:] != above[:-1]) if len(value) > 1 else np.array([], int)
+    found = found[above[found + 1] == rising]
+    t0, t1, v0, v1 = time[found], time[found + 1], value[found], value[found + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+def frequency(time, value, level, start, stop):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    edges = window(crossings(time, value, level), start, stop)
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} rising edges between {start:g} and {stop:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def duty(time, value, level, start, stop):
+    """High time over period, in percent, over the whole periods inside [start, stop]."""
+    rises = window(crossings(time, value, level, True), start, stop)
+    falls = window(crossings(time, value, level, False), start, stop)
+    if len(rises) < 3:
+        raise MeasureError(f"only {len(rises)} rising edges between {start:g} and {stop:g} s")
+    high = 0.0
+    for first, last in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < last)]
+        if len(inside) != 1:
+            raise MeasureError(f"{len(inside)} falling edges in the period from {first:g} s")
+        high += inside[0] - first
+    return 100 * high / (rises[-1] - rises[0])
+
+
+def settle_time(time, value, level, start, tolerance=SETTLE_TOLERANCE, final_periods=8):
+    """Time from start until every later period lies within tolerance of the final period."""
+    edges = crossings(time, value, level)
+    edges = edges[edges >= start]
+    if len(edges) < final_periods + 3:
+        raise MeasureError(f"only {len(edges)} rising edges after {start:g} s")
+    periods = np.diff(edges)
+    final = float(np.median(periods[-final_periods:]))
+    outside = np.flatnonzero(np.abs(periods / final - 1) > tolerance)
+    if len(outside) and outside[-1] >= len(periods) - final_periods:
+        raise MeasureError("the clock has not settled by the end of the run")
+    first_good = outside[-1] + 1 if len(outside) else 0
+    return edges[first_good] - start
+
+
+def harmonics_dbc(time, value, fundamental, start, stop, count=9):
+    """Total harmonic distortion of value in dBc, from an FFT over whole periods inside [start, stop]."""
+    cycles = math.floor((stop - start) * fundamental)
+    if cycles < 4:
+        raise MeasureError(f"only {cycles} whole periods for the FFT")
+    points = 64 * cycles
+    grid = start + np.arange(points) * (cycles / fundamental) / points
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("the FFT window lies outside the waveform")
+    samples = np.interp(grid, time, value)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental_bin = spectrum[cycles]
+    harmonics = [spectrum[cycles * order] for order in range(2, count + 1) if cycles * order < len(spectrum)]
+    if fundamental_bin <= 0:
+        raise MeasureError("no fundamental in the FFT window")
+    return 10 * math.log10(max(sum(h * h for h in harmonics), 1e-30) / fundamental_bin ** 2)
+
+
+def code_frequencies(time, value, level, start=TRIM_START, dwell=TRIM_DWELL, skip=TRIM_SKIP, codes=64):
+    """Frequency in each code's dwell, skipping the first part after each change."""
+    edges = crossings(time, value, level)
+    found = []
+    for code in range(codes):
+        begin = start + code * dwell + skip
+        end = start + (code + 1) * dwell
+        inside = window(edges, begin, end)
+        if len(inside) < 3:
+            raise MeasureError(f"code {code}: only {len(inside)} rising edges in its dwell")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def steps_pct(frequencies):
+    """Percent change from each code to the next, positive where frequency falls as the code rises."""
+    return [100 * (low / high - 1) for low, high in zip(frequencies, frequencies[1:])]
+
+
+def envelope(time, value, start, stop):
+    """Peak of each half-period swing about the mean, as (time, amplitude) pairs."""
+    chosen = (time >= start) & (time <= stop)
+    t, v = time[chosen], value[chosen]
+    if len(t) < 10:
+        raise MeasureError("too few samples for an envelope")
+    middle = v.mean()
+    rises = crossings(t, v, middle)
+    if len(rises) < 3:
+        raise MeasureError("too few cycles for an envelope")
+    result = []
+    for first, last in zip(rises[:-1], rises[1:]):
+        part = (t >= first) & (t < last)
+        result.append(((first + last) / 2, (v[part].max() - v[part].min()) / 2))
+    return np.array(result)
+
+
+def overshoot_pct(envelope_points, step_time):
+    """Largest excursion of the envelope past its final value after a step, as percent of the step's size."""
+    before = envelope_points[envelope_points[:, 0] < step_time]
+    after = envelope_points[envelope_points[:, 0] > step_time]
+    if len(before) < 3 or len(after) < 12:
+        raise MeasureError("too few envelope points around the step")
+    initial = np.median(before[-3:, 1])
+    final = np.median(after[-8:, 1])
+    size = final - initial
+    if abs(size) < 1e-4:
+        raise MeasureError("the step moved the envelope by less than 0.1 mV")
+    excursion = (after[:, 1] - final) * np.sign(size)
+    return 100 * max(0.0, excursion.max()) / abs(size)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def clock(folder):
+    """Codes 0, 32 and 63 of the clock bench."""
+    for code in (0, 32, 63):
+        wave = read_wrdata(folder / f"clock_{code}")
+        time, clk = wave["time"], wave["v(clk)"]
+        vdd = clk.max()
+        stop = time[-1]
+        start = stop - 3.0e-6
+        hz = frequency(time, clk, vdd / 2, start, stop)
+        if code == 32:
+            report("f_mhz", hz / 1e6)
+            supply = -wave["i(vsup)"] + wave["i(vib)"]
+            chosen = (time >= start) & (time <= stop)
+            report("idd_ua", 1e6 * np.trapezoid(supply[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
+        else:
+            report(f"f_code{code}_mhz", hz / 1e6)
+        report("duty_pct", duty(time, clk, vdd / 2, start, stop))
+        report("thd_dbc", harmonics_dbc(time, wave["v(xdut.n1)"], hz, start, stop))
+        chosen = time >= start
+        difference = wave["v(xdut.n2)"] - wave["v(xdut.n1)"]
+        report(f"n21_mean_mv_code{code}", 1e3 * difference[chosen].mean())
+        report(f"n1_amp_mv_code{code}", 1e3 * (np.ptp(wave["v(xdut.n1)"][chosen]) / 2))
+        for node, label in (("v(xdut.n2)", "n2"), ("v(xdut.x2)", "x2")):
+            report(f"{label}_max_v_code{code}", wave[node][chosen].max())
+            report(f"{label}_min_v_code{code}", wave[node][chosen].min())
+
+
+def startup(folder):
+    """Settling of the end codes from the rise of en."""
+    for code in (0, 63):
+        wave = read_wrdata(folder / f"startup_{code}")
+        time, clk = wave["time"], wave["v(clk)"]
+        vdd = clk.max()
+        enable = crossings(time, wave["v(en)"], vdd / 2)
+        pre_end = crossings(time, wave["v(xdut.pre)"], vdd / 2, rising=False)
+        if not len(enable) or not len(pre_end):
+            raise MeasureError("en never rose or pre never fell")
+        report("t_settle_us", 1e6 * settle_time(time, clk, vdd / 2, enable[0]))
+        at = pre_end[0]
+        vmid = np.interp(at, time, wave["v(xdut.vmid)"])
+        report(f"pre_end_us_code{code}", 1e6 * (at - enable[0]))
+        report(f"n1_preset_mv_code{code}", 1e3 * (np.interp(at, time, wave["v(xdut.n1)"]) - vmid))
+        report(f"n2_preset_mv_code{code}", 1e3 * (np.interp(at, time, wave["v(xdut.n2)"]) - vmid))
+        report(f"vmid_at_pre_v_code{code}", vmid)
+        report(f"vmid_final_v_code{code}", wave["v(xdut.vmid)"][-1])
+        gate = wave.get("v(xdut.xloop.gate)")
+        if gate is not None:
+            report(f"loss_gate_pre_v_code{code}", np.interp(at, time, gate))
+            report(f"loss_gate_4us_v_code{code}", np.interp(enable[0] + 4e-6, time, gate))
+
+
+def trimstep(folder):
+    """Largest and smallest step over the whole code sweep."""
+    wave = read_wrdata(folder / "trimstep")
+    clk = wave["v(clk)"]
+    found = code_frequencies(wave["time"], clk, clk.max() / 2)
+    steps = steps_pct(found)
+    report("max_step_pct", max(abs(step) for step in steps))
+    report("min_step_pct", min(steps))
+    report("f_code0_mhz", found[0] / 1e6)
+    report("f_code63_mhz", found[-1] / 1e6)
+
+
+AMPLOOP_STEP = 8.0e-6
+OTA_HEADROOM = 0.1
+
+
+def amploop(folder):
+    """Envelope overshoot after a set-point step up and down, and the loss gate's margin."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    for direction in ("up", "down"):
+        wave = read_wrdata(folder / f"amploop_{direction}")
+        time, n1 = wave["time"], wave["v(n1)"]
+        points = envelope(time, n1, 2.0e-6, time[-1])
+        report("overshoot_pct", overshoot_pct(points, AMPLOOP_STEP))
+        before = np.median(points[points[:, 0] < AMPLOOP_STEP][-3:, 1])
+        after = np.median(points[-8:, 1])
+        report(f"amp_before_mv_{direction}", 1e3 * before)
+        report(f"amp_after_mv_{direction}", 1e3 * after)
+        gate = wave["v(xloop.gate)"]
+        report(f"loss_gate_max_v_{direction}", gate[time > 2.0e-6].max())
+        report(f"ota_margin_v_{direction}", vdd - OTA_HEADROOM - gate[time > 2.0e-6].max())
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop"):
+        sys.exit("usage: measure.py clock|startup|trimstep|amploop")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        globals()[sys.argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"measure.py: {error}")
+
+
+if __name__ == "__main__":
+    main()
