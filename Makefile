@@ -12,13 +12,16 @@ all: netlists
 netlists:
 	$(PYTHON) tools/gen_r1_ladder.py cells/r1_ladder.spice
 	$(PYTHON) tools/gen_sel_sweep.py benches/sel_sweep.inc
+	$(PYTHON) tools/gen_headroom.py benches/blocks/ccii_headroom.sp
 
 check-netlists:
 	@mkdir -p build/generated
 	$(PYTHON) tools/gen_r1_ladder.py build/generated/r1_ladder.spice
 	$(PYTHON) tools/gen_sel_sweep.py build/generated/sel_sweep.inc
 	diff -u cells/r1_ladder.spice build/generated/r1_ladder.spice
+	$(PYTHON) tools/gen_headroom.py build/generated/ccii_headroom.sp
 	diff -u benches/sel_sweep.inc build/generated/sel_sweep.inc
+	diff -u benches/blocks/ccii_headroom.sp build/generated/ccii_headroom.sp
 	@echo "check-netlists: generated netlists match their generators"
 
 # project tests

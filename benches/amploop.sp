@@ -17,7 +17,7 @@ cen en 0 10f
 * the macro's blocks, with the loop's reference taken from the bench
 xbias ibias en_int vdd 0 nbias pbias bias
 xenable en clk vdd 0 vmid nbias en_int pre enable
-xvmid vdd 0 en_int pre nbias pbias vmid vamp_buf n1 n2 vmid_buf
+xvmid vdd 0 en_int pre nbias pbias vmid vamp_buf n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf
 xcore n1 n2 x1 x2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd 0 nbias pbias osc_core
 xloop n1 vmid vamp pre en_int vdd 0 nbias pbias amp_loop
@@ -35,16 +35,14 @@ cset vamp 0 0.2p
 set wr_singlescale
 set wr_vecnames
 save v(n1) v(xloop.gate) v(vmid)
-foreach dir up down
-  if $dir eq up
-    alterparam dstep = 0.015
-  else
-    alterparam dstep = -0.015
-  end
-  reset
-  tran 0.2n 20u 0 1n
-  wrdata amploop_$dir v(n1) v(xloop.gate) v(vmid)
-  destroy all
-end
+alterparam dstep = 0.015
+reset
+tran 0.2n 20u 0 1n
+wrdata amploop_up v(n1) v(xloop.gate) v(vmid)
+destroy all
+alterparam dstep = -0.015
+reset
+tran 0.2n 20u 0 1n
+wrdata amploop_down v(n1) v(xloop.gate) v(vmid)
 .endc
 .end

@@ -1,6 +1,7 @@
 * weirtrim in its test fixture
 * The macro's vdd pin and the ibias pin are measured on their own sources. The bias reference, the
 * enable driver and the select drivers have supplies of their own, so that their current is never counted.
+* A deck that drives en itself sets ren_en high to take this driver off.
 
 * supplies
 vsup vsup 0 {vdd}
@@ -15,9 +16,9 @@ xpout ibsrc bref vbench vbench sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 vib ibsrc ibias 0
 
 * enable, a logic output of 1 kohm with 200 ps edges
-.param ten=20n
+.param ten=20n ren_en=1k
 ven end 0 pwl(0 0 {ten} 0 {ten+0.2n} {vdd})
-ren end en 1k
+ren end en {ren_en}
 cen en 0 10f
 
 * macro with its 50 fF clock load

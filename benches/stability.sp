@@ -1,59 +1,99 @@
-weirtrim loop stability of the conveyors' X followers and the vmid buffer
+weirtrim loop stability of the vmid buffer and the conveyors' X followers
+
+.include ../cells/bias.spice
+.include ../cells/vmid_buf.spice
 .include ../cells/ccii_n.spice
 .include ../cells/ccii_p.spice
 .include ../cells/r1_ladder.spice
+.include ../cells/osc_core.spice
+.include ../cells/amp_loop.spice
+.include ../cells/comparator.spice
 .include sel_static.inc
 
-* supplies and bias references
-vsup vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vmid vmid 0 0.6
-iref_n vbench nbias 10u
-xbias_n nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-iref_p pbias 0 10u
-xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* supplies and bench current source
+vsupply vdd 0 {vdd}
+vbench bench 0 {vdd}
+iref sref 0 10u
+xsref sref sref bench bench sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsout ibias sref bench bench sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ven en_int 0 {vdd}
+vpre pre 0 {vdd}
+vrun run 0 0
+
+* macro blocks during pre, every vmid_buf loop broken at its sense port
+xbias ibias en_int vdd 0 nbias pbias bias
+xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid_s n1_s n2_s x0 x0_s x1 x1_s x2 x2_s vmid_buf
+vb0 vmid_s vmid 0 ac 0
+vl0 x0_s x0 0 ac 0
+vb1 n1_s n1 0 ac 0
+vl1 x1_s x1 0 ac 0
+vb2 n2_s n2 0 ac 0
+vl2 x2_s x2 0 ac 0
+iz 0 vmid dc 0 ac 0
+iz1 0 n1 dc 0 ac 0
+iz2 0 n2 dc 0 ac 0
+xcore n1 n2 cx1 cx2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
++ sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd 0 nbias pbias osc_core
+xloop n1 vmid vamp pre en_int vdd 0 nbias pbias amp_loop
+xcomp n1 n2 en_int pre vdd 0 nbias pbias clk comparator
+cwvmid vmid 0 20f
+cclk clk 0 50f
+
+* running buffer into the R1 ladder, whose far end follows n1 at its mean
+xbias2 ibias2 en_int vdd 0 nbias2 pbias2 bias
+xsout2 ibias2 sref bench bench sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrun vdd 0 en_int run nbias2 pbias2 rvmid rvamp rn1 rn2 rvmid_s rn1 rn2 rx0 rx0_s rx1 rx1 rx2 rx2 vmid_buf
+vr0 rvmid_s rvmid 0 ac 0
+vrl0 rx0_s rx0 0 ac 0
+irz 0 rvmid dc 0 ac 0
+xladder rtop rvmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
++ sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
+vtop rtop 0 {vdd/3}
+crwire rvmid 0 0.2p
+crn1 rn1 0 2.2p
+crn2 rn2 0 1.8p
 
 * U1 into the R1 ladder, loop broken at its sense pin
-vy1 y1 0 0.6 ac 0
-xu1 y1 x1 xs1 z1 vdd 0 nbias pbias ccii_n
-vbrk1 xs1 x1 0 ac 1
-xr1 x1 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
+vy1 u1y 0 0.6 ac 0
+xu1 u1y u1x u1xs u1z vdd 0 nbias pbias ccii_n
+vbrk1 u1xs u1x 0 ac 0
+xr1 u1x mid06 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
-vz1 z1 0 0.6
+vz1 u1z 0 0.6
 
 * U2 into R2 and C1, loop broken at its sense pin
-vy2 y2 0 0.6 ac 0
-xu2 y2 x2 xs2 z2 vdd 0 nbias pbias ccii_p
-vbrk2 xs2 x2 0 ac 1
-xr2 x2 n1 0 r2_pieces
-xc1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-vz2 z2 0 0.6
+vy2 u2y 0 0.6 ac 0
+xu2 u2y u2x u2xs u2z vdd 0 nbias pbias ccii_p
+vbrk2 u2xs u2x 0 ac 0
+xr2 u2x u2n1 0 r2_pieces
+xc1 u2n1 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+vz2 u2z 0 0.6
 
 * U1 closed, for its X phase and Gz
-vy3 y3 0 0.6 ac 1
-xu3 y3 x3 x3 z3 vdd 0 nbias pbias ccii_n
-xr3 x3 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
+vy3 u3y 0 0.6 ac 0
+xu3 u3y u3x u3x u3z vdd 0 nbias pbias ccii_n
+xr3 u3x mid06 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
-vz3 z3 0 0.6 ac 0
+vz3 u3z 0 0.6 ac 0
 
 * U2 closed, for its X phase and Gz
-vy4 y4 0 0.6 ac 1
-xu4 y4 x4 x4 z4 vdd 0 nbias pbias ccii_p
-xr4 x4 n4 0 r2_pieces
-xc4 n4 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-vz4 z4 0 0.6 ac 0
+vy4 u4y 0 0.6 ac 0
+xu4 u4y u4x u4x u4z vdd 0 nbias pbias ccii_p
+xr4 u4x u4n 0 r2_pieces
+xc4 u4n 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+vz4 u4z 0 0.6 ac 0
 
 * Gz probes, z driven alone
-vy5 y5 0 0.6
-xu5 y5 x5 x5 z5 vdd 0 nbias pbias ccii_n
-xr5 x5 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
+vy5 u5y 0 0.6
+xu5 u5y u5x u5x u5z vdd 0 nbias pbias ccii_n
+xr5 u5x mid06 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
-vz5 z5 0 0.6 ac 1
-vy6 y6 0 0.6
-xu6 y6 x6 x6 z6 vdd 0 nbias pbias ccii_p
-xr6 x6 n6 0 r2_pieces
-xc6 n6 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-vz6 z6 0 0.6 ac 1
+vz5 u5z 0 0.6 ac 0
+vy6 u6y 0 0.6
+xu6 u6y u6x u6x u6z vdd 0 nbias pbias ccii_p
+xr6 u6x u6n 0 r2_pieces
+xc6 u6n 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+vz6 u6z 0 0.6 ac 0
 
 .subckt r2_pieces a b vss
 xr0 a m1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
@@ -71,13 +111,191 @@ xr11 m11 m12 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 xr12 m12 b vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 .ends r2_pieces
 
+* mid-rail reference of the conveyor loops
+vmid06 mid06 0 0.6
+
 .control
+echo "vmid_buf_stability: operating point"
+op
+let pre1_err_mv = (v(n1) - v(vamp))*1e3
+let pre2_err_mv = (v(n2) - v(vmid) - 11/9*(v(vamp) - v(vmid)))*1e3
+echo "preset_n1_error_mv = $&pre1_err_mv"
+echo "preset_n2_error_mv = $&pre2_err_mv"
+
+* break each loop in turn at its sense port
+echo "vmid_buf_stability: vmid loop"
+alter @vb0[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(vmid) / v(vmid_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_vmid_pre = $&pm"
+echo "ugf_mhz_vmid_pre = $&ugf_mhz"
+alter @vb0[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: vmid follower"
+alter @vl0[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(x0) / v(x0_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_vmid_fvf_pre = $&pm"
+echo "ugf_mhz_vmid_fvf_pre = $&ugf_mhz"
+alter @vl0[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: n1 preset loop"
+alter @vb1[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(n1) / v(n1_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_pre1 = $&pm"
+echo "ugf_mhz_pre1 = $&ugf_mhz"
+alter @vb1[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: n1 preset follower"
+alter @vl1[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(x1) / v(x1_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_pre1_fvf = $&pm"
+echo "ugf_mhz_pre1_fvf = $&ugf_mhz"
+alter @vl1[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: n2 preset loop"
+alter @vb2[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(n2) / v(n2_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_pre2 = $&pm"
+echo "ugf_mhz_pre2 = $&ugf_mhz"
+alter @vb2[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: n2 preset follower"
+alter @vl2[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(x2) / v(x2_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_pre2_fvf = $&pm"
+echo "ugf_mhz_pre2_fvf = $&ugf_mhz"
+alter @vl2[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: running vmid loop"
+alter @vr0[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(rvmid) / v(rvmid_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_vmid = $&pm"
+echo "ugf_mhz_vmid = $&ugf_mhz"
+alter @vr0[acmag] = 0
+destroy all
+
+echo "vmid_buf_stability: running vmid follower"
+alter @vrl0[acmag] = 1
+ac dec 40 1e3 1e10
+let loop = -v(rx0) / v(rx0_s)
+let gain_db = db(loop)
+let phase = 180 + 180 / pi * cph(loop)
+meas ac ugf when gain_db=0 fall=last
+meas ac pm find phase at=ugf
+let ugf_mhz = ugf / 1e6
+let pm = pm - 360 * floor((pm + 180) / 360)
+echo "pm_deg = $&pm"
+echo "pm_deg_vmid_fvf = $&pm"
+echo "ugf_mhz_vmid_fvf = $&ugf_mhz"
+alter @vrl0[acmag] = 0
+destroy all
+
+* output impedance of vmid, running and during pre
+echo "vmid_buf_stability: vmid impedance"
+alter @irz[acmag] = 1
+ac dec 40 1e5 1e9
+meas ac z6 find vm(rvmid) at=6e6
+meas ac z8 find vm(rvmid) at=8e6
+meas ac z11 find vm(rvmid) at=11e6
+meas ac zpeak max vm(rvmid) from=1e5 to=1e9
+echo "zvmid_ohm_6mhz = $&z6"
+echo "zvmid_ohm_8mhz = $&z8"
+echo "zvmid_ohm_11mhz = $&z11"
+echo "zvmid_peak_ohm = $&zpeak"
+destroy all
+
+* output impedance of the preset drivers through their switches
+echo "vmid_buf_stability: preset impedance"
+alter @irz[acmag] = 0
+alter @iz[acmag] = 1
+ac dec 40 1e5 1e9
+meas ac zpre8 find vm(vmid) at=8e6
+echo "zvmid_pre_ohm_8mhz = $&zpre8"
+alter @iz[acmag] = 0
+alter @iz1[acmag] = 1
+ac dec 40 1e5 1e9
+meas ac zn1 find vm(n1) at=8e6
+echo "zpre1_ohm_8mhz = $&zn1"
+alter @iz1[acmag] = 0
+alter @iz2[acmag] = 1
+ac dec 40 1e5 1e9
+meas ac zn2 find vm(n2) at=8e6
+echo "zpre2_ohm_8mhz = $&zn2"
+
+* conveyor X loops at both ends of the code
 foreach code 0 63
   alterparam code = $code
   reset
+  alter @vbrk1[acmag] = 1
+  alter @vbrk2[acmag] = 1
+  alter @vy3[acmag] = 1
+  alter @vy4[acmag] = 1
+  alter @vz5[acmag] = 1
+  alter @vz6[acmag] = 1
   ac dec 40 1e4 1e10
-  let loop1 = -v(x1) / v(xs1)
-  let loop2 = -v(x2) / v(xs2)
+  let loop1 = -v(u1x) / v(u1xs)
+  let loop2 = -v(u2x) / v(u2xs)
   let gain1db = db(loop1)
   let gain2db = db(loop2)
   let phase1 = 180 / pi * cph(loop1)
@@ -88,8 +306,8 @@ foreach code 0 63
   meas ac ph2 find phase2 at=ugf2
   let pm1 = 180 + ph1
   let pm2 = 180 + ph2
-  let xph1 = 180 / pi * cph(v(x3))
-  let xph2 = 180 / pi * cph(v(x4))
+  let xph1 = 180 / pi * cph(v(u3x))
+  let xph2 = 180 / pi * cph(v(u4x))
   meas ac xphase1 find xph1 at=8e6
   meas ac xphase2 find xph2 at=8e6
   let gz1 = real(-i(vz5))

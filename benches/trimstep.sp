@@ -7,7 +7,7 @@ weirtrim frequency step between adjacent codes
 set wr_singlescale
 set wr_vecnames
 save v(clk)
-tran 0.1n 66.2u 0 1n
+tran 0.1n 68.2u 0 1n
 wrdata trimstep v(clk)
 .endc
 .end

@@ -2,44 +2,57 @@
 
 * Amplifier input stage
 .subckt vmid_buf_stage plus minus first rail vdd vss pbias off
-xrail rail off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtail tail pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinm diode minus tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrail rail off vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 20 uA at a few mV
+xtail tail pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one 10 uA unit
+xinm diode minus tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt for inputs near 0.6 V, long for offset
 xinp first plus tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xloadd diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadd diode diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long mirror for gain and matching
 xloadm first diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vmid_buf_stage
 
 * Amplifier output slice, 10 uA
 .subckt vmid_buf_slice out first rail vdd vss pbias
-xsource out pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinka out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource out pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one 10 uA unit
+xsinka out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the mirror load, so first sits at the diode level
 xsinkb out first vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vmid_buf_slice
 
 * Flipped voltage follower, 50 uA
 .subckt vmid_buf_fvf gate x xgate out vdd vss pbias
-xsource1 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource1 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ five 10 uA units, the sourcing limit
 xsource2 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource3 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource4 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsource5 x pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfollow x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfollow x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, near weak inversion for the most gm
+xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Vgs near 0.9 V keeps the follower saturated
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends vmid_buf_fvf
 
-.subckt vmid_buf vdd vss en_int pre nbias pbias vmid vamp vpre1 vpre2
+* Preset flipped voltage follower, 60 uA while rail is up
+.subckt vmid_buf_drive gate x xgate out rail vdd vss pbias
+xsource1 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ six 10 uA units, the sourcing limit
+xsource2 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource5 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource6 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollow x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, near weak inversion for the most gm
+xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow, so x stays above n2 while sourcing 45 uA
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ sets the local loop's crossover below the pole of gm over 2 pF
+.ends vmid_buf_drive
+
+.subckt vmid_buf vdd vss en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid_s vpre1_s vpre2_s x0 x0_s x1 x1_s x2 x2_s
 
 * enable and preset inverters
-xenp en_b en_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenp en_b en_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic, long against power-down leakage
 xenn en_b en_int vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xprep pre_b pre vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpren pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * divider
-xdivsw top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 top t1 vss sky130_fd_pr__res_high_po w=0.5 l=45
+xdivsw top en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 3.5 uA at under 1 mV
+xr1 top t1 vss sky130_fd_pr__res_high_po w=0.5 l=45  $ 18 equal pieces, vref at 6 and vamp at 7
 xr2 t1 t2 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xr3 t2 t3 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xr4 t3 t4 vss sky130_fd_pr__res_high_po w=0.5 l=45
@@ -57,42 +70,44 @@ xr15 b2 b3 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xr16 b3 b4 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xr17 b4 b5 vss sky130_fd_pr__res_high_po w=0.5 l=45
 xr18 b5 vss vss sky130_fd_pr__res_high_po w=0.5 l=45
-xcamp vamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcamp vamp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, 25 ns with the divider
 
 * vmid loop
-xamp vref vmid first0 rail0 vdd vss pbias en_b vmid_buf_stage
+xamp vref vmid_s first0 rail0 vdd vss pbias en_b vmid_buf_stage
 xampout gate first0 rail0 vdd vss pbias vmid_buf_slice
-xcc0 first0 zero0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xrz0 zero0 gate vss sky130_fd_pr__res_high_po w=0.5 l=4
-xfvf gate x x vmid vdd vss pbias vmid_buf_fvf
-xgoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xxoff x en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcc0 first0 zero0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrz0 zero0 gate vss sky130_fd_pr__res_high_po w=0.5 l=10
+xfvf gate x0 x0_s vmid vdd vss pbias vmid_buf_fvf
+xgoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
+xxoff x0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmoff vmid en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire vmid vss 50f
 
 * preset driver for n1
-xpre1 vamp vpre1 first1 rail1 vdd vss pbias pre_b vmid_buf_stage
-xpre1a drive1 first1 rail1 vdd vss pbias vmid_buf_slice
-xpre1b drive1 first1 rail1 vdd vss pbias vmid_buf_slice
+* The amplifier senses n1 through its own small switch, so that no gate hangs on n1 after pre.
+xpre1 vamp fb1 first1 rail1 vdd vss pbias pre_b vmid_buf_stage
+xpre1out gate1 first1 rail1 vdd vss pbias vmid_buf_slice
 xcc1 first1 zero1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrz1 zero1 drive1 vss sky130_fd_pr__res_high_po w=0.5 l=4
-xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrz1 zero1 gate1 vss sky130_fd_pr__res_high_po w=0.5 l=10
+xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias vmid_buf_drive
+xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
+xx1off x1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre
+xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only
 
-* preset driver for n2
-xpre2 vamp fb first2 rail2 vdd vss pbias pre_b vmid_buf_stage
-xpre2a drive2 first2 rail2 vdd vss pbias vmid_buf_slice
-xpre2b drive2 first2 rail2 vdd vss pbias vmid_buf_slice
-xpre2c drive2 first2 rail2 vdd vss pbias vmid_buf_slice
-xpre2d drive2 first2 rail2 vdd vss pbias vmid_buf_slice
-xpre2e drive2 first2 rail2 vdd vss pbias vmid_buf_slice
-xpre2f drive2 first2 rail2 vdd vss pbias vmid_buf_slice
+* preset driver for n2, gain 1 + delta from vmid
+xpre2 vamp fb2 first2 rail2 vdd vss pbias pre_b vmid_buf_stage
+xpre2out gate2 first2 rail2 vdd vss pbias vmid_buf_slice
 xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrz2 zero2 drive2 vss sky130_fd_pr__res_high_po w=0.5 l=4
-xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsense vpre2 pre sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30
-xf2 f1 fb vss sky130_fd_pr__res_high_po w=0.5 l=30
-xg1 fb g1 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xrz2 zero2 gate2 vss sky130_fd_pr__res_high_po w=0.5 l=10
+xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias vmid_buf_drive
+xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
+xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C2 at the fall of pre
+xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the 0.6 uA of the divider
+xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30  $ 2 over 11 pieces, 1 + delta = 11/9
+xf2 f1 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=30
+xg1 fb2 g1 vss sky130_fd_pr__res_high_po w=0.5 l=30
 xg2 g1 g2 vss sky130_fd_pr__res_high_po w=0.5 l=30
 xg3 g2 g3 vss sky130_fd_pr__res_high_po w=0.5 l=30
 xg4 g3 g4 vss sky130_fd_pr__res_high_po w=0.5 l=30

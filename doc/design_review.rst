@@ -101,3 +101,39 @@ Severity is S (serious: a binding row fails) or M (moderate).
      - pre ends on ready plus 0.3 us, and the one-shot resets whenever en or ready falls.
      - Block bench of enable with the ramp and the pulse at tt. The macro variants at ss_cold and
        ff_hot are not run yet.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found three more cases. Each was taken into the
+design where it held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 32 24
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - C1
+     - A detector that compares n1's peak with a fixed level above vmid reads n1's DC offset as amplitude.
+       An error current of 2 uA at n2 lifts n1 by 38 mV at the highest R1, and at 4.5 uA the clock stops.
+     - S
+     - The detector is AC coupled to n1 and rides on vamp, so n1's DC level drops out. The conveyors'
+       DC error at z is 0.03 uA (ccii_n) and 0.0001 uA (ccii_p) at tt.
+     - startup prints n1's offset and amplitude in every mismatch sample (row amp_mismatch).
+   * - C2
+     - clk can give a runt pulse when en falls during a high phase, and the comparator can pulse while
+       the core is still settling after wake-up.
+     - S
+     - clk is held low until pre ends and released through a latch that is transparent only while the
+       raw output is low; en_int stays high after en falls until clk is low.
+     - pulses: four enables and disables at different clock phases (row clk_pulse).
+   * - C3
+     - U2's offset and the comparator's offset add on n2 - n1, which peaks at 68 mV at the highest R1, so
+       11 mV of offset gives 44.8% or 55.2% duty, and no row judges duty under mismatch.
+     - S
+     - One offset budget for U2 and the comparator; duty is judged in the start-up mismatch samples.
+     - startup at both end codes, 8 samples a corner (row duty_mismatch).

@@ -65,8 +65,9 @@ def test_code_frequencies_and_the_worst_step():
     frequencies[20] = frequencies[19] / 1.012
     for code in range(21, 64):
         frequencies[code] = frequencies[20] / 1.0078 ** (code - 20)
-    time = np.arange(0, 66.2e-6, 0.05e-9)
-    code = np.clip(np.floor((time - 2e-6) / 1e-6), 0, 63).astype(int)
+    start, dwell = measure.TRIM_START, measure.TRIM_DWELL
+    time = np.arange(0, start + 64.2 * dwell, 0.05e-9)
+    code = np.clip(np.floor((time - start) / dwell), 0, 63).astype(int)
     phase = np.cumsum(np.array(frequencies)[code]) * 0.05e-9
     clk = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
     found = measure.code_frequencies(time, clk, 0.9)
@@ -121,3 +122,38 @@ def test_too_few_edges_fail():
         measure.frequency(time, clk, 0.9, 0, 0.2e-6)
     with pytest.raises(measure.MeasureError):
         measure.frequency(time, np.zeros_like(time), 0.9, 0, 0.2e-6)
+
+
+def test_pulse_widths_find_a_runt_in_either_order():
+    time = np.arange(0, 3e-6, 0.05e-9)
+    clk = np.where(((time * 8e6) % 1.0 < 0.5) & (time > 0.1e-6), 1.8, 0.0)
+    enable = np.full_like(time, 1.8)
+    highs, lows = measure.pulse_widths(time, clk, enable, 0.9)
+    assert highs.min() == pytest.approx(62.5e-9, abs=0.2e-9)
+    assert lows.min() == pytest.approx(62.5e-9, abs=0.2e-9)
+    # a high pulse cut to 10 ns, early and then late in the run
+    for start in (0.5e-6, 2.5e-6):
+        cut = clk.copy()
+        cut[(time > start + 10e-9) & (time < start + 62.5e-9)] = 0.0
+        highs, lows = measure.pulse_widths(time, cut, enable, 0.9)
+        assert highs.min() == pytest.approx(10e-9, abs=0.2e-9)
+        assert lows.max() == pytest.approx(115e-9, abs=0.2e-9)
+
+
+def test_pulse_widths_skip_lows_while_disabled():
+    time = np.arange(0, 3e-6, 0.05e-9)
+    enable = np.where((time > 1.0e-6) & (time < 1.5e-6), 0.0, 1.8)
+    clk = np.where(((time * 8e6) % 1.0 < 0.5) & (enable > 0.9), 1.8, 0.0)
+    highs, lows = measure.pulse_widths(time, clk, enable, 0.9)
+    assert lows.max() < 70e-9
+
+
+def test_a_dead_code_reads_as_no_value():
+    start, dwell = measure.TRIM_START, measure.TRIM_DWELL
+    time = np.arange(0, start + 64.2 * dwell, 0.1e-9)
+    code = np.clip(np.floor((time - start) / dwell), 0, 63).astype(int)
+    clk = np.where(((time * 8e6) % 1.0 < 0.5) & (code != 10), 1.8, 0.0)
+    found = measure.code_frequencies(time, clk, 0.9)
+    assert np.isnan(found[10])
+    assert found[9] == pytest.approx(8e6, rel=1e-3)
+    assert any(np.isnan(step) for step in measure.steps_pct(found))

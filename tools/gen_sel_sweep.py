@@ -4,7 +4,7 @@
 import sys
 from pathlib import Path
 
-START = 2.0e-6
+START = 4.0e-6
 DWELL = 1.0e-6
 EDGE = 0.2e-9
 

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from gen_sel_sweep import DWELL as TRIM_DWELL
+from gen_sel_sweep import START as TRIM_START
+
 SETTLE_TOLERANCE = 0.02
-TRIM_START = 2.0e-6
-TRIM_DWELL = 1.0e-6
 TRIM_SKIP = 0.3e-6
 
 
@@ -123,9 +124,7 @@ def code_frequencies(time, value, level, start=TRIM_START, dwell=TRIM_DWELL, ski
         begin = start + code * dwell + skip
         end = start + (code + 1) * dwell
         inside = window(edges, begin, end)
-        if len(inside) < 3:
-            raise MeasureError(f"code {code}: only {len(inside)} rising edges in its dwell")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]) if len(inside) >= 3 else math.nan)
     return found
 
 
@@ -207,7 +206,17 @@ def startup(folder):
         pre_end = crossings(time, wave["v(xdut.pre)"], vdd / 2, rising=False)
         if not len(enable) or not len(pre_end):
             raise MeasureError("en never rose or pre never fell")
-        report("t_settle_us", 1e6 * settle_time(time, clk, vdd / 2, enable[0]))
+        try:
+            report("t_settle_us", 1e6 * settle_time(time, clk, vdd / 2, enable[0]))
+        except MeasureError as error:
+            # print no number, so the row reads as not measured rather than met
+            print(f"measure.py: code {code}: {error}", file=sys.stderr)
+            report("t_settle_us", math.nan)
+        report("duty_pct", duty(time, clk, vdd / 2, time[-1] - 3.0e-6, time[-1]))
+        late = time > time[-1] - 3.0e-6
+        n1_late = wave["v(xdut.n1)"][late]
+        report("n1_amp_mv", 1e3 * np.ptp(n1_late) / 2)
+        report(f"n1_offset_mv_code{code}", 1e3 * (n1_late.mean() - wave["v(xdut.vmid)"][late].mean()))
         at = pre_end[0]
         vmid = np.interp(at, time, wave["v(xdut.vmid)"])
         report(f"pre_end_us_code{code}", 1e6 * (at - enable[0]))
@@ -227,10 +236,48 @@ def trimstep(folder):
     clk = wave["v(clk)"]
     found = code_frequencies(wave["time"], clk, clk.max() / 2)
     steps = steps_pct(found)
-    report("max_step_pct", max(abs(step) for step in steps))
-    report("min_step_pct", min(steps))
+    report("dead_codes", sum(math.isnan(hertz) for hertz in found))
+    if any(math.isnan(step) for step in steps):
+        # a code with no clock leaves no step to judge, so the row must read as not measured
+        report("max_step_pct", math.nan)
+        report("min_step_pct", math.nan)
+    else:
+        report("max_step_pct", max(abs(step) for step in steps))
+        report("min_step_pct", min(steps))
     report("f_code0_mhz", found[0] / 1e6)
     report("f_code63_mhz", found[-1] / 1e6)
+
+
+def pulse_widths(time, clock, enable, level):
+    """High widths, and low widths between two highs while enable stays high, in seconds."""
+    rises, falls = crossings(time, clock, level, True), crossings(time, clock, level, False)
+    highs, lows = [], []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after):
+            highs.append(after[0] - rise)
+    for fall in falls:
+        later = rises[rises > fall]
+        if len(later):
+            span = (time >= fall) & (time <= later[0])
+            if np.all(enable[span] > level):
+                lows.append(later[0] - fall)
+    if len(highs) < 3 or len(lows) < 3:
+        raise MeasureError(f"only {len(highs)} high and {len(lows)} low pulses")
+    return np.array(highs), np.array(lows)
+
+
+def pulses(folder):
+    """Shortest clock pulses, as percent of the median period, over enable and disable."""
+    wave = read_wrdata(folder / "pulses")
+    time, clk = wave["time"], wave["v(clk)"]
+    level = clk.max() / 2
+    highs, lows = pulse_widths(time, clk, wave["v(en)"], level)
+    period = float(np.median(np.diff(crossings(time, clk, level))))
+    report("min_pulse_pct", 100 * min(highs.min(), lows.min()) / period)
+    report("min_high_pct", 100 * highs.min() / period)
+    report("min_low_pct", 100 * lows.min() / period)
+    report("high_pulses", len(highs))
 
 
 AMPLOOP_STEP = 8.0e-6
@@ -257,8 +304,8 @@ def amploop(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop"):
-        sys.exit("usage: measure.py clock|startup|trimstep|amploop")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses"):
+        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         globals()[sys.argv[1]](folder)

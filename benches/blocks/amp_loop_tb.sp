@@ -2,7 +2,7 @@ Amplitude loop on a bench tank
 .include ../../cells/amp_loop.spice
 
 .param lt=180u ct=2.1p gneg=25u
-.param tpre=1u tstep=12u tback=24u tdown=36u tstop=48u
+.param tpre=0.4u tstep=12u tback=24u tdown=36u tstop=48u
 
 * supply and bias diodes
 vsup vdd 0 {vdd}
@@ -53,11 +53,11 @@ cenv env 0 100p
 .control
 run
 echo "amploop: transient done"
-meas tran vgate_pre find v(xdut.gate) at=0.99u
-meas tran rep_drain find v(xdut.replica_drain) at=0.99u
-meas tran rep_top find v(xdut.replica_top) at=0.99u
-meas tran stail find v(xdut.stail) at=0.99u
-meas tran a_start find v(env) at=1.5u
+meas tran vgate_pre find v(xdut.gate) at=0.39u
+meas tran rep_drain find v(xdut.replica_drain) at=0.39u
+meas tran rep_top find v(xdut.replica_top) at=0.39u
+meas tran stail find v(xdut.stail) at=0.39u
+meas tran a_start find v(env) at=0.9u
 meas tran a_set avg v(env) from=10u to=11.5u
 meas tran vgate avg v(xdut.gate) from=10u to=11.5u
 meas tran a_hi avg v(env) from=22u to=23.5u
@@ -74,8 +74,8 @@ let p2 = vn*vn
 meas tran pin_avg avg pin from=10u to=11.5u
 meas tran p2_avg avg p2 from=10u to=11.5u
 meas tran idc avg i(vprobe) from=10u to=11.5u
-meas tran gl_pre_fall avg pin from=1.03u to=1.28u
-meas tran p2_pre_fall avg p2 from=1.03u to=1.28u
+meas tran gl_pre_fall avg pin from=0.43u to=0.68u
+meas tran p2_pre_fall avg p2 from=0.43u to=0.68u
 let gl_us = pin_avg/p2_avg*1e6
 let gl_start_us = gl_pre_fall/p2_pre_fall*1e6
 let a_set_mv = a_set*1e3

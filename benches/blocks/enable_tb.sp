@@ -24,7 +24,7 @@ cclk clk 0 50f
 vidd vdd vddc 0
 xenable en clk vddc 0 vmid nbias en_int pre enable
 xbias ibias en_int vdd 0 nbias pbias bias
-xbuf vdd 0 en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid_buf
+xbuf vdd 0 en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid vpre1 vpre2 x0 x0 x1 x1 x2 x2 vmid_buf
 cen en_int 0 100f
 cpre pre 0 50f
 cvm vmid 0 0.2p

@@ -21,7 +21,7 @@ rpre prein pre 1k
 * blocks under test
 xbias ibias en_int vdd 0 nbias pbias bias
 vidd vdd vddc 0
-xbuf vddc 0 en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid_buf
+xbuf vddc 0 en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid vpre1 vpre2 x0 x0 x1 x1 x2 x2 vmid_buf
 
 * vmid load: ladder to the X follower, wiring, current probe
 cvm vmid 0 0.2p
