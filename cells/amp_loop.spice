@@ -51,7 +51,7 @@ xpref3 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as
 xpldet hold_det plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 uA, detector pole near 0.6 MHz
 xplref hold_ref plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xchdet hold_det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
-xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9  $ 4/17 of the detector's, so both holds fall alike after pre
 
 * equalize and charge the hold nodes during pre
 * The 0.2 uA loads alone take microseconds to lift the hold and filter plates, which leaves the OTA inputs
@@ -74,12 +74,21 @@ xcfref filt_ref vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xtail tail nlow vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ 180 nA, gm near 2.5 uS
 xinref mirror filt_ref tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ large area for offset
 xindet gate filt_det tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the fast path keeps the gate ceiling
+xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* fast path for large amplitude errors
+* Two pairs with opposite 16:1 offsets add little gm near balance and up to 0.5 uA once the error passes about 100 mV.
+xftail1 ftail1 nlow vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.508 as=0.508 pd=3.98 ps=3.98  $ 250 nA
+xfref1 mirror filt_ref ftail1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfdet1 gate filt_det ftail1 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xftail2 ftail2 nlow vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=1 ad=0.508 as=0.508 pd=3.98 ps=3.98
+xfref2 mirror filt_ref ftail2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfdet2 gate filt_det ftail2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * integrator with series-R zero
 xrzero gate zero vss sky130_fd_pr__res_high_po w=0.35 l=338  $ 333 kohm, keeps the gate pole near 2.4 MHz
-xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 3 pF
+xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  $ 4.5 pF, 3 pF rings for microseconds at code 0
 xbypn gate pre zero vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbypp gate pre_b zero vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -99,8 +108,9 @@ xreplica replica_drain gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.
 xrreplica replica_top vmid vss sky130_fd_pr__res_high_po w=1 l=148  $ 48 kohm
 
 * start OTA
-xstail stail nbias stail_sw vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 30 uA, slews Ci in 0.13 us and settles within pre
-xstailsw stail_sw pre vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Switch the tail on its drain side. A source switch lets the tail's source rise at the end of pre and kicks nbias.
+xstail stail_sw nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 30 uA, slews Ci in 0.13 us and settles within pre
+xstailsw stail pre stail_sw vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsindrain smirror replica_drain stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low Vt for inputs near vmid, long for gain
 xsintop gate replica_top stail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ wide for headroom up to a 1.5 V gate

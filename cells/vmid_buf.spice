@@ -83,24 +83,33 @@ xxoff x0 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 xmoff vmid en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire vmid vss 50f
 
+* preset bias and reference
+* The preset slices take pbias and vamp through their own switches, which open before the rails fall.
+* With the gates on pbias and vamp directly, the collapsing rails kick both by about 50 mV as the core is released.
+xpbn pbias pre pbias_pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low resistance, so the slices see pbias as before
+xpbp pbias pre_b pbias_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpboff pbias_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic size
+xvan vamp pre vamp_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvap vamp pre_b vamp_pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * preset driver for n1
 * The amplifier senses n1 through its own small switch, so that no gate hangs on n1 after pre.
-xpre1 vamp fb1 first1 rail1 vdd vss pbias pre_b vmid_buf_stage
-xpre1out gate1 first1 rail1 vdd vss pbias vmid_buf_slice
+xpre1 vamp_pre fb1 first1 rail1 vdd vss pbias_pre pre_b vmid_buf_stage
+xpre1out gate1 first1 rail1 vdd vss pbias_pre vmid_buf_slice
 xcc1 first1 zero1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz1 zero1 gate1 vss sky130_fd_pr__res_high_po w=0.5 l=10
-xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias vmid_buf_drive
+xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias_pre vmid_buf_drive
 xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx1off x1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre
 xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only
 
 * preset driver for n2, gain 1 + delta from vmid
-xpre2 vamp fb2 first2 rail2 vdd vss pbias pre_b vmid_buf_stage
-xpre2out gate2 first2 rail2 vdd vss pbias vmid_buf_slice
+xpre2 vamp_pre fb2 first2 rail2 vdd vss pbias_pre pre_b vmid_buf_stage
+xpre2out gate2 first2 rail2 vdd vss pbias_pre vmid_buf_slice
 xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrz2 zero2 gate2 vss sky130_fd_pr__res_high_po w=0.5 l=10
-xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias vmid_buf_drive
+xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive
 xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C2 at the fall of pre

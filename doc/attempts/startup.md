@@ -1,0 +1,34 @@
+# startup: enable to periods within 2% of final
+
+The specification allows 4 us from the rise of en at every corner and mismatch sample.
+
+## Attempt 1
+
+In the first whole-macro run (benches/blocks/macro_diag.sp, tt, code 32, schematic) the amplitude at n1
+grew to 0.45 V after pre and was still 0.3 V at 8 us. The loop's hold and filter nodes started from 0 V and
+took 2.5 us to reach their working range, and the integrator slewed at 0.02 V/us. The hold nodes now get a
+10 uA boost during pre, the sense node is tied to vamp during pre, the coupling switch is a transmission
+gate, and the integrator's tail went from 60 to 180 nA with its zero resistor cut from 1 Mohm to 333 kohm.
+At tt the periods then settled 0.48 us after en at code 32 and 2.35 us at code 63, with n1 at 95 mV.
+Code 0 still took 5.8 us: the loss it needs (about 44 uS) differs from the replica's start level, which is
+set for code 32, and vpre2 is set for (1 + delta) A where the core needs about 1.4 A. Result: missed at
+code 0.
+
+
+## Attempt 2
+
+Four changes in amp_loop and vmid_buf, each aimed at what attempt 1 showed at code 0. The integrator
+capacitor went from 3 to 4.5 pF, because 3 pF rang for microseconds at code 0. Two input pairs with
+opposite 16:1 offsets were added beside the integrator's pair, so that an amplitude error beyond about
+100 mV drives the gate with up to 0.5 uA instead of the 180 nA tail. The start OTA's tail switch moved
+from the tail's source to its drain, because the source switch kicked nbias at the fall of pre. The
+preset slices in vmid_buf now take pbias and vamp through their own switches, which open before the
+preset rails fall, so that the collapsing rails no longer kick both by about 50 mV.
+Run: `signoff sim signoff/weirtrim.toml startup --corner tt --samples 0`, schematic: settled in 3.06 us
+at code 0 and 1.83 us at code 63, n1 at 107 and 100 mV (before: 5.71 us at code 0).
+With the 8 mismatch samples at tt (`--corner tt`, schematic), 3 of 8 samples still give no clock at one
+end code, and n1's DC offset from vmid spans -68 to +56 mV across the samples: the conveyors' current
+errors at n2 move n1 as the second review foresaw, and the core leaves its headroom window.
+The amplitude-loop row got worse at the same time: the envelope's overshoot after the +30% set-point step
+went from 43% to 47% (`signoff sim signoff/weirtrim.toml amploop --corner tt`), as the fast path adds
+gain for large errors. Result: met at tt nominal, missed in the mismatch samples.
