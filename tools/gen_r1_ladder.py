@@ -8,10 +8,11 @@ from pathlib import Path
 # design point at tt
 F_CENTRE = 8.0e6
 # The conveyors' X-follower lag lowers the frequency: the transistor core ran at 0.90 of the
-# ideal-conveyor frequency at code 32 (run/lead/real.sp against run/lead/ideal.sp, tt).
+# ideal-conveyor frequency at code 32 (an uncommitted bench of osc_core with a bench loss element,
+# transistor against ideal conveyors, tt, schematic).
 LAG_RATIO = 0.90
 # The lag grows with frequency and compresses the steps: 0.78% ideal steps gave 0.64% on
-# transistors at tt (run/lead/real.sp, codes 0 and 32), so the ideal step is set wider.
+# transistors at tt (the same bench, codes 0 and 32), so the ideal step is set wider.
 STEP = 1.0088
 C1, C2 = 2.2e-12, 1.8e-12
 DELTA = 0.222

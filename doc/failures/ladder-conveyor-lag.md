@@ -1,8 +1,8 @@
 # Core ran 10% slow and its steps were compressed
 
 The first R1 ladder was graded for ideal conveyors, 8 MHz at code 32 with 0.78% steps. With the
-transistor conveyors the core ran at 7.19 MHz at code 32 and 9.00 MHz at code 0 (run/lead/real.sp, a
-private bench of osc_core with a bench loss element, tt, schematic), so the steps averaged 0.70% and code
+transistor conveyors the core ran at 7.19 MHz at code 32 and 9.00 MHz at code 0 (an
+uncommitted bench of osc_core with a bench loss element, tt, schematic), so the steps averaged 0.70% and code
 32 missed the main_tt window.
 
 Cause: the X followers' phase lag adds growth that the loss must cancel, and the extra loss lowers the
