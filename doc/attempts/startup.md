@@ -32,3 +32,18 @@ errors at n2 move n1 as the second review foresaw, and the core leaves its headr
 The amplitude-loop row got worse at the same time: the envelope's overshoot after the +30% set-point step
 went from 43% to 47% (`signoff sim signoff/weirtrim.toml amploop --corner tt`), as the fast path adds
 gain for large errors. Result: met at tt nominal, missed in the mismatch samples.
+
+## Attempt 3
+
+The second whole run showed the envelope squegging at ss_cold (see the design failure note on it), and
+the fast path of attempt 2 was its cause. Keeping only the fast path's pair that removes loss stops the
+squeg: nominal start-up at ss_cold then takes 3.67 us at code 0 and 2.62 us at code 63, with n1 at 108 and
+104 mV, and ff_hot takes 0.64 and 0.54 us (benches/startup.sp through tools/ngrun, schematic). At tt,
+code 0 goes back to 5.37 us, because the gate must rise from 1.31 V at the fall of pre to about 1.5 V at the
+integrator's own 180 nA. Raising the replica's start level by cutting its resistor from 48 to 38 and
+33 kohm moved the gate at the fall of pre only from 1.31 to 1.34 V and gave 4.69 and 4.24 us. At ff_hot,
+code 0 runs at 277 mV with the gate at its ceiling (1.83 V at 4 us): the loss device cannot cancel the
+growth there. In the third whole run the same change broke the trim_corner row at ss (see amp_loop, attempt 3), so it
+was taken back; start-up stands as in attempt 2. Result: missed at ss_cold and in the mismatch samples.
+
+Three attempts are recorded; the row stays on the pending list with its figures from the whole run.
