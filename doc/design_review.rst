@@ -31,7 +31,8 @@ Severity is S (serious: a binding row fails) or M (moderate).
      - n2 and x2 swing about 1.8 A at the lowest R1 and leave no headroom at ss_cold with A = 150 mV.
      - S
      - A of 85 to 130 mV, vmid near 0.6 V, cascoded Z outputs kept.
-     - ``make headroom`` (DC sweep at ss_cold) and the n2 and x2 extremes printed by clock.
+     - ``make headroom`` (DC sweep at ss_cold) and the n2 and x2 extremes printed by clock. Both
+       conveyors' tail sources leave saturation at ss_cold (see Conveyor headroom), listed as open.
    * - R4
      - A divider tap of 7.4 kohm cannot source 45 uA of preset current, and the orbit point needs
        v2 - vmid = (1 + delta) A.
@@ -84,7 +85,8 @@ Severity is S (serious: a binding row fails) or M (moderate).
      - The rows as first planned needed about 385 CPU-minutes.
      - S
      - trimstep as one transient stepping the code every microsecond; startup at the two end codes.
-     - The wall time of the whole run, recorded in the README.
+     - The wall time of the whole run, recorded in the README (787 s for the spec rows, the longest
+       single run trimstep at 364 s).
    * - R14
      - A 10 uA bias source into a pulled-down diode flows in power-down.
      - M
@@ -123,17 +125,22 @@ design where it held.
      - S
      - The detector is AC coupled to n1 and rides on vamp, so n1's DC level drops out. The conveyors'
        DC error at z is 0.03 uA (ccii_n) and 0.0001 uA (ccii_p) at tt.
-     - startup prints n1's offset and amplitude in every mismatch sample (row amp_mismatch).
+     - startup prints n1's offset and amplitude in every mismatch sample (row amp_mismatch). The fourth
+       whole run (schematic) misses it: mismatch moves n1's DC level by up to 495 mV and 2 of 24 samples
+       give no clock, so the row is on the pending list.
    * - C2
      - clk can give a runt pulse when en falls during a high phase, and the comparator can pulse while
        the core is still settling after wake-up.
      - S
      - clk is held low until pre ends and released through a latch that is transparent only while the
        raw output is low; en_int stays high after en falls until clk is low.
-     - pulses: four enables and disables at different clock phases (row clk_pulse).
+     - pulses: four enables and disables at different clock phases (row clk_pulse), met in the fourth
+       whole run (schematic) with a shortest pulse of 43.0% of the period.
    * - C3
      - U2's offset and the comparator's offset add on n2 - n1, which peaks at 68 mV at the highest R1, so
        11 mV of offset gives 44.8% or 55.2% duty, and no row judges duty under mismatch.
      - S
      - One offset budget for U2 and the comparator; duty is judged in the start-up mismatch samples.
-     - startup at both end codes, 8 samples a corner (row duty_mismatch).
+     - startup at both end codes, 8 samples a corner (row duty_mismatch). The fourth whole run
+       (schematic) misses it at 37 to 91% with 2 of 24 samples stopped, so the row is on the pending
+       list.

@@ -21,7 +21,7 @@ def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/weirtrim/spec")
     if not spec.is_dir():
         sys.exit(f"run_record: no run folder {spec}")
-    print("| bench | runs | CPU time (min) | longest run (s) |")
+    print("| bench | runs | summed run time (min) | longest run (s) |")
     print("|---|---|---|---|")
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         times = [run_seconds(run) for run in bench.iterdir() if (run / "cells.spice").is_file()]

@@ -24,7 +24,59 @@ steady orbit so that start-up never waits on noise. Every circuit is a SPICE sub
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole sign-off run, `signoff run signoff/weirtrim.toml`, on the
+schematic with estimated wire loads (no layout is drawn yet), on the circuits of this commit. The run
+ended `SIGNOFF OPEN`: every row that failed is on the list of open items, signoff/pending, with its
+reason. Rows marked open are missed, and rows marked not built have no bench yet.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| main_tt | 7.2 to 8.8 MHz | 7.63 MHz | tt, code 32 | met |
+| main_corners | 5.6 to 11.0 MHz | 6.39 to 9.18 MHz | ss_cold to ff_hot, code 32 | met |
+| trim_corner | -1 to 1% | -0.15 to 0.17% | every process at 1.8 V, 27 C | met |
+| trim_vt | -5 to 5% | -4.57 to 5.22% | tt, worst at -40 C, 1.98 V | open |
+| startup | 4 us | 16 of 24 runs with no settled clock | mismatch samples at every corner, 8 at ss_cold | open |
+| duty | 45 to 55% | 50.4 to 57.2% | worst at ff_hot, code 0 | open |
+| idd | 450 uA | 321.5 uA | tt | met |
+| ipd | 200 nA | 1.5 nA | ff_hot | met |
+| trim_step | 0.8% | 1.13% at tt, no value at ff_hot | tt, ss_cold, ff_hot | open |
+| stability | 45 deg | 17.4 deg | vmid follower, ss_cold | open |
+| amp_loop | 30% | 47.4% at tt, 574% at ff_hot | +30% set-point step | open |
+| model_agree | -0.5 to 0.5% | no model yet | | not built |
+| logic_bench, logic_reset | 0 failures | no trim logic yet | | not built |
+| flow_setup, flow_hold, flow_route | slack 0 ns, no violations | no trim logic yet | | not built |
+| clk_pulse (project) | 40% of a period | 43.0% | ss_cold | met |
+| duty_mismatch (project) | 45 to 55% | 37 to 91%, 2 samples stopped | start-up mismatch samples | open |
+| amp_mismatch (project) | 85 to 130 mV | 92 to 658 mV, 2 samples stopped | start-up mismatch samples | open |
+| thd (stretch) | -40 dBc | -14.2 dBc, tt -33.3 to -36.1 dBc | ss_cold, code 0 | missed |
+| jitter (stretch) | 50 ps rms | no model yet | | not built |
+
+The planted circuit fault (the ibias input switches of bias tied on, so ibias flows in power-down) is
+caught by the ipd row. The spec rows took 787 s of wall time. Each ngspice run uses one thread, and the
+time of each bench, summed over its runs, was:
+
+| bench | runs | summed run time (min) | longest run (s) |
+|---|---|---|---|
+| amploop | 3 | 8.8 | 191 |
+| clock | 3 | 7.9 | 167 |
+| powerdown | 1 | 0.2 | 9 |
+| pulses | 3 | 3.9 | 87 |
+| stability | 3 | 4.2 | 108 |
+| startup | 24 | 25.3 | 71 |
+| trim | 9 | 24.4 | 185 |
+| trimstep | 3 | 17.8 | 364 |
+
+The untrimmed clock frequency, from the clock bench of the same run, is the first measure of the trim
+range. Code 0 at ss_cold and ff_hot is not a clean figure: the swing there is 483 and 268 mV instead of
+about 100 mV, which pulls the frequency down.
+
+| corner | code 0 (MHz) | code 32 (MHz) | code 63 (MHz) |
+|---|---|---|---|
+| tt | 9.95 | 7.63 | 5.96 |
+| ss_cold | 7.89 | 6.39 | 5.00 |
+| ff_hot | 7.84 | 9.18 | 7.22 |
+
+`python3 tools/run_record.py` prints the last two tables from a finished run.
 
 ## Commands
 
@@ -37,7 +89,7 @@ everything that failed is on the list of open items, signoff/pending.
 |---|---|
 | `make sim` | runs the clock bench at tt and prints its figures |
 | `make check` | the test command: checks the generated netlists against their generators, runs the project's tests, then `signoff run` on each configuration in signoff/ |
-| `make headroom` | conveyor headroom sweep at ss_cold (see doc/headroom.md) |
+| `make headroom` | conveyor headroom sweep at ss_cold (recorded in the document Conveyor headroom) |
 | `make blocks` | every block bench at tt, through tools/ngrun |
 
 ## Ports
