@@ -123,133 +123,32 @@ echo "preset_n1_error_mv = $&pre1_err_mv"
 echo "preset_n2_error_mv = $&pre2_err_mv"
 
 * break each loop in turn at its sense port
-echo "vmid_buf_stability: vmid loop"
-alter @vb0[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(vmid) / v(vmid_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_vmid_pre = $&pm"
-echo "ugf_mhz_vmid_pre = $&ugf_mhz"
-alter @vb0[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: vmid follower"
-alter @vl0[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(x0) / v(x0_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_vmid_fvf_pre = $&pm"
-echo "ugf_mhz_vmid_fvf_pre = $&ugf_mhz"
-alter @vl0[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: n1 preset loop"
-alter @vb1[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(n1) / v(n1_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_pre1 = $&pm"
-echo "ugf_mhz_pre1 = $&ugf_mhz"
-alter @vb1[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: n1 preset follower"
-alter @vl1[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(x1) / v(x1_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_pre1_fvf = $&pm"
-echo "ugf_mhz_pre1_fvf = $&ugf_mhz"
-alter @vl1[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: n2 preset loop"
-alter @vb2[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(n2) / v(n2_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_pre2 = $&pm"
-echo "ugf_mhz_pre2 = $&ugf_mhz"
-alter @vb2[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: n2 preset follower"
-alter @vl2[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(x2) / v(x2_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_pre2_fvf = $&pm"
-echo "ugf_mhz_pre2_fvf = $&ugf_mhz"
-alter @vl2[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: running vmid loop"
-alter @vr0[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(rvmid) / v(rvmid_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_vmid = $&pm"
-echo "ugf_mhz_vmid = $&ugf_mhz"
-alter @vr0[acmag] = 0
-destroy all
-
-echo "vmid_buf_stability: running vmid follower"
-alter @vrl0[acmag] = 1
-ac dec 40 1e3 1e10
-let loop = -v(rx0) / v(rx0_s)
-let gain_db = db(loop)
-let phase = 180 + 180 / pi * cph(loop)
-meas ac ugf when gain_db=0 fall=last
-meas ac pm find phase at=ugf
-let ugf_mhz = ugf / 1e6
-let pm = pm - 360 * floor((pm + 180) / 360)
-echo "pm_deg = $&pm"
-echo "pm_deg_vmid_fvf = $&pm"
-echo "ugf_mhz_vmid_fvf = $&ugf_mhz"
-alter @vrl0[acmag] = 0
-destroy all
+* loop k is opened by source k of srcs, and its gain is out over sense
+set srcs = ( vb0 vl0 vb1 vl1 vb2 vl2 vr0 vrl0 )
+set outs = ( vmid x0 n1 x1 n2 x2 rvmid rx0 )
+set senses = ( vmid_s x0_s n1_s x1_s n2_s x2_s rvmid_s rx0_s )
+set labels = ( vmid_pre vmid_fvf_pre pre1 pre1_fvf pre2 pre2_fvf vmid vmid_fvf )
+foreach k 1 2 3 4 5 6 7 8
+  set src = $srcs[$k]
+  set out = $outs[$k]
+  set sense = $senses[$k]
+  set label = $labels[$k]
+  echo "vmid_buf_stability: loop $label"
+  alter $src acmag = 1
+  ac dec 40 1e3 1e10
+  let loop = -v($out) / v($sense)
+  let gain_db = db(loop)
+  let phase = 180 + 180 / pi * cph(loop)
+  meas ac ugf when gain_db=0 fall=last
+  meas ac pm find phase at=ugf
+  let ugf_mhz = ugf / 1e6
+  let pm = pm - 360 * floor((pm + 180) / 360)
+  echo "pm_deg = $&pm"
+  echo "pm_deg_$label = $&pm"
+  echo "ugf_mhz_$label = $&ugf_mhz"
+  alter $src acmag = 0
+  destroy all
+end
 
 * output impedance of vmid, running and during pre
 echo "vmid_buf_stability: vmid impedance"
