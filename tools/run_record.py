@@ -14,7 +14,10 @@ def run_seconds(folder):
 
 
 def figures(path):
-    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text())) if path.is_file() else {}
+    """Figures printed as NAME = VALUE; a missing log means the run is not finished."""
+    if not path.is_file():
+        sys.exit(f"run_record: no log {path}")
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
 
 
 def main():
