@@ -43,6 +43,11 @@ xr2_10 r2_10 r2_11 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 xr2_11 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 xr2_12 r2_12 n1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 
+* phase lead across R2
+* R2 Cc cancels the conveyors' X lag, so the loss that the core needs no longer follows the code. Top plate on n1, bottom plate on the low-impedance x2.
+xcc_0 n1 x2 sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95  $ 2 units of C1's size, 0.4 pF
+xcc_1 n1 x2 sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+
 * trim resistor R1
 xr1 x1 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vss r1_ladder
 
