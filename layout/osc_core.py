@@ -319,17 +319,40 @@ def pattern(first, second, columns):
     return grid
 
 
+def split_capacitors(capacitors):
+    """The grounded pair of the array, which share one bottom net, and every other capacitor."""
+    tops = {}
+    for device in capacitors:
+        tops.setdefault(device.nodes[1], set()).add(device.nodes[0])
+    ground = [net for net, names in tops.items() if len(names) == 2]
+    if len(ground) != 1:
+        sys.exit("osc_core.py: no pair of capacitors shares one bottom net")
+    return [d for d in capacitors if d.nodes[1] == ground[0]], [d for d in capacitors if d.nodes[1] != ground[0]]
+
+
+def lead_columns(count, columns):
+    """Columns for the lead units in a row of their own, mirrored about the centre column."""
+    if count > columns:
+        sys.exit(f"osc_core.py: {count} lead units do not fit in one row of {columns}")
+    order = sorted(range(columns), key=lambda column: (abs(column - (columns - 1) / 2), column))
+    centre = [column for column in order if 2 * column == columns - 1]
+    others = [column for column in order if 2 * column != columns - 1]
+    return sorted((centre if count % 2 else []) + others[:count - count % 2])
+
+
 def mim_array(canvas, x0, y0, capacitors):
     """C1 and C2 as equal units, their top plates joined on met4 buses in the gaps, which leave downward.
 
     Each unit has its own met3 bottom plate, joined to the others by narrow straps, so that the buses
-    run over no grounded metal.
+    run over no grounded metal. A capacitor between two signals (the phase lead) gets a row of its own
+    on top, with its own bottom plates, strapped to a met3 riser left of the array.
     """
+    grounded, lead = split_capacitors(capacitors)
     plates = {}
-    for device in capacitors:
+    for device in grounded:
         plates[device.nodes[0]] = plates.get(device.nodes[0], 0.0) + device.size("w") * device.size("l")
     (first, area1), (second, area2) = list(plates.items())
-    ground = capacitors[0].nodes[1]
+    ground = grounded[0].nodes[1]
     count1, count2 = unit_counts(area1, area2)
     side = dv.snap(math.sqrt(area1 / count1))
     columns = 5
@@ -355,12 +378,39 @@ def mim_array(canvas, x0, y0, capacitors):
         canvas.box(dv.MET3, x0, y - 0.3, right - gap - 0.3 + 0.6, y + 0.3)
     canvas.box(dv.MET3, x0, base - 0.5, x0 + 0.6, top - row_gap / 2 - 0.3 + 0.5)
 
+    # add the lead row above, each top plate on the nearer bus of its net
+    bus_top = {index: top - row_gap / 2 for index in range(columns + 1)}
+    lead_riser = {}
+    if lead:
+        top_net, bottom_net = lead[0].nodes
+        if any(device.nodes != lead[0].nodes for device in lead) or top_net not in nets.values():
+            sys.exit("osc_core.py: the lead capacitor must join one net of the array to one other net")
+        if any(abs(device.size("w") - side) > 0.01 or abs(device.size("l") - side) > 0.01 for device in lead):
+            sys.exit(f"osc_core.py: the lead capacitor's units must be {side} um, as the array's")
+        y = top + row_gap / 2
+        riser_x = x0 - 1.0
+        places = lead_columns(len(lead), columns)
+        for column in places:
+            x = x0 + 1.5 + gap + column * (side + gap)
+            dv.mim_unit(canvas, x, y, side)
+            canvas.box(dv.MET3, x - 0.3, y - 0.3, x + side + 0.3, y + side + 0.3)
+            left = bus_net(column) == top_net
+            reach = bus_x(column) if left else bus_x(column + 1)
+            edge = x + dv.PLATE_INSET + 0.5 if left else x + side - dv.PLATE_INSET - 0.5
+            canvas.box(dv.MET4, reach, y + side / 2 - 0.5, edge, y + side / 2 + 0.5)
+            bus_top[column if left else column + 1] = y + side
+        # strap the bottom plates over to the riser, which clears the end of the grounded spine
+        last = x0 + 1.5 + gap + places[-1] * (side + gap)
+        canvas.box(dv.MET3, riser_x - 0.2, y - 0.3, last + side + 0.3, y + 0.3)
+        lead_riser[bottom_net] = (riser_x, y, y)
+        top = y + side + row_gap / 2
+
     # take the buses down to two bars below the array, met3 for C2 and met4 for C1
     low_bar, high_bar = y0 + 1.0, y0 + 3.0
     for index in range(columns + 1):
         x = bus_x(index)
         end = low_bar if bus_net(index) == nets[1] else high_bar
-        canvas.box(dv.MET4, x - bus / 2, end - 0.3, x + bus / 2, top - row_gap / 2)
+        canvas.box(dv.MET4, x - bus / 2, end - 0.3, x + bus / 2, bus_top[index])
         if bus_net(index) == nets[2]:
             dv.via3(canvas, x, high_bar)
     firsts = [bus_x(index) for index in range(columns + 1) if bus_net(index) == nets[1]]
@@ -370,7 +420,9 @@ def mim_array(canvas, x0, y0, capacitors):
     dv.via3(canvas, firsts[1], low_bar)
     # hand over the risers to the buses below
     risers = {nets[1]: [(firsts[1], low_bar, low_bar)], nets[2]: [(seconds[0], high_bar, high_bar)], ground: [(x0 + 0.3, base - 0.3, base - 0.3)]}
-    return risers, right, top, count1, count2, side
+    for net, place in lead_riser.items():
+        risers.setdefault(net, []).append(place)
+    return risers, right, top, (count1, count2, len(lead)), side
 
 
 # resistor array and trim switches
@@ -652,7 +704,7 @@ def main():
             risers.setdefault(net, []).extend(places)
         x = right + BLOCK_GAP
     print("osc_core.py: drawing the capacitor array", file=sys.stderr)
-    more, right, _, count1, count2, side = mim_array(canvas, x, y, [device for device in core if device.kind == "mim"])
+    more, right, _, (count1, count2, lead), side = mim_array(canvas, x, y, [device for device in core if device.kind == "mim"])
     for net, places in more.items():
         risers.setdefault(net, []).extend(places)
 
@@ -696,7 +748,7 @@ def main():
     box = top.dbbox()
     if png:
         picture(out, png)
-    print(f"osc_core.py: C1 {count1} and C2 {count2} units of {side} um, core {box.width():.1f} x {box.height():.1f} um -> {out}", file=sys.stderr)
+    print(f"osc_core.py: C1 {count1} and C2 {count2} units and Cc {lead} units of {side} um, core {box.width():.1f} x {box.height():.1f} um -> {out}", file=sys.stderr)
 
 
 if __name__ == "__main__":
