@@ -1,11 +1,11 @@
 # osc_core layout
 
-The drawn core holds both conveyors (U1, ccii_n, and U2, ccii_p), C1, C2, R2 and the R1 trim ladder in
-one cell, osc_core. It is drawn by layout/osc_core.py with klayout.db, from the kit's layers only, and
-every device is placed and wired by explicit code. The script reads each device's model, W, L and count
-from cells/*.spice by instance name every time it runs, so a resized conveyor or a regenerated ladder needs
-no edit. `make layout` writes build/gds/osc_core.gds and build/lvs/osc_core.spice, and `make check` runs it
-before sign-off.
+The drawn core holds both conveyors (U1, ccii_n, and U2, ccii_p), C1, C2, R2, the phase-lead capacitor Cc
+across R2 and the R1 trim ladder in one cell, osc_core. It is drawn by layout/osc_core.py with klayout.db,
+from the kit's layers only, and every device is placed and wired by explicit code. The script reads each
+device's model, W, L and count from cells/*.spice by instance name every time it runs, so a resized
+conveyor or a regenerated ladder needs no edit. `make layout` writes build/gds/osc_core.gds and
+build/lvs/osc_core.spice, and `make check` runs it before sign-off.
 
 ![osc_core](osc_core_layout.png)
 
@@ -15,7 +15,7 @@ From the top down, the core is drawn as follows:
 
 - U1 and U2 side by side, each a stack of transistor rows with its Miller resistor and capacitor on top
   and a column of met3 trunks on its right.
-- The capacitor array to the right of U2.
+- The capacitor array to the right of U2, with Cc in a row of its own on top.
 - A band of met4 buses, one for each net that joins the blocks (n1, n2, x1, x2, vdd, vss, nbias,
   pbias). Signal buses alternate with supply and bias buses.
 - The resistor array with its trim switches, a head row for R2 and the fixed part above one row for
@@ -50,19 +50,27 @@ C1 and C2 are drawn as 11 and 9 equal cap_mim_m3_1 units of 9.95 by 9.95 um. The
 counts whose ratio keeps both total areas within 0.2% with a unit no larger than the kit's 30 um, and
 they give 1089.0 and 891.0 um2, as in the schematic. Equal units cannot also keep the perimeter of a
 single plate, so the drawn C1 has 437.8 um of edge against 132 um. The units are placed in four rows
-that mirror left to right:
+that mirror left to right, and the two units of Cc (n1 to x2, the same 9.95 um unit) take a fifth row:
 
 | row | units |
 |---|---|
-| 4 (top) | C2 C1 C1 C1 C2 |
+| 5 (top) | - Cc - Cc - |
+| 4 | C2 C1 C1 C1 C2 |
 | 3 | C1 C2 C1 C2 C1 |
 | 2 | C2 C1 C2 C1 C2 |
 | 1 | C1 C2 C1 C2 C1 |
 
-Each unit has its own met3 bottom plate, joined to the others by narrow straps along the rows and a spine
-on the left, so that the top-plate buses run over no grounded metal. The top plates are joined on met4
-buses in the gaps between columns, C1 and C2 in alternate gaps, which leave downward to a met4 bar for C1
-and a met3 bar for C2.
+Each unit of C1 and C2 has its own met3 bottom plate, joined to the others by narrow straps along the
+rows and a spine on the left, so that the top-plate buses run over no grounded metal. The top plates are
+joined on met4 buses in the gaps between columns, C1 and C2 in alternate gaps, which leave downward to a
+met4 bar for C1 and a met3 bar for C2.
+
+Cc's top plates join the two n1 buses beside them, which run up one more row. Its units have met3 bottom
+plates of their own, not strapped to the grounded ones. A strap along their row's lower edge takes them
+past the end of the grounded spine to a met3 riser just left of the array, which goes down to the x2 bus.
+The row fills free space beside U2 and leaves the core's outline as it was. Cc sets a time constant with
+R2 rather than a ratio with C1 or C2, and needs no dummies. Its units sit over the second and fourth
+columns, which keeps the array symmetric left to right.
 
 ## Resistor array and trim switches
 
@@ -105,16 +113,19 @@ The extracted netlist keeps parasitic capacitance only ("c").
 
 | check or figure | result | run |
 |---|---|---|
-| drc (KLayout and Magic full rules) | no error | `make check`, whole run named in the README, extracted |
+| drc (KLayout and Magic full rules) | no error | `signoff run signoff/osc_core.toml`, extracted |
 | lvs | match | same run |
 | faults | ladder_tap_via_missing caught by lvs | same run |
 | osc_core.area_um2 | 73541 | same run |
-| capacitance on n1, n2, x1, x2 | 170, 200, 60, 61 fF | `signoff extract signoff/osc_core.toml`, extracted, summed from build/extracted/osc_core.spice |
+| core.f_mhz at code 32 (tt, ss_cold, ff_hot) | 8.43, 6.75, 10.72 MHz | same run |
+| capacitance on n1, n2, x1, x2 | 191, 200, 60, 98 fF | `signoff extract signoff/osc_core.toml`, extracted, summed from build/extracted/osc_core.spice |
 
 Of the capacitance on n1 and n2, about 10 fF per MIM unit is Magic's fringe between each unit's top and
-bottom plates, so that part keeps C1 and C2 in their 11 to 9 ratio. The wiring beyond it is about 60 fF on
-n1 and 110 fF on n2, because n2 joins three conveyor ports and C2. The ladder was fitted on the extracted
-core (tools/fit_r1_ladder.py), so this wiring is inside the trim range and steps.
+bottom plates, so that part keeps C1 and C2 in their 11 to 9 ratio. The same fringe puts about 19 fF
+from n1 to x2, in parallel with Cc. The wiring beyond it is about 60 fF on n1 and 110 fF on n2, because n2
+joins three conveyor ports and C2. The x2 net carries about 80 fF of wiring, of which Cc's riser and the
+longer x2 bus add 18 fF. The ladder was fitted on the extracted core before Cc was drawn
+(tools/fit_r1_ladder.py), so the trim range and steps do not yet include Cc.
 
 The end dummies of the resistor rows are drawn without a connection, so their extracted nodes float. The
 configurations add 1 Tohm from every node to ground (`rshunt`) so that the operating point exists.
