@@ -1,6 +1,6 @@
 * Amplitude loop
 
-.subckt amp_loop n1 x1 vmid vamp pre en_int vdd vss nbias pbias
+.subckt amp_loop n1 x1 vmid vamp pre settle en_int vdd vss nbias pbias
 
 * control inverters
 xpreinvn pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -25,7 +25,7 @@ xccouple couple sense sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF
 xrsense sense vamp vss sky130_fd_pr__res_high_po w=0.35 l=508  $ 500 kohm, high-pass at 0.8 MHz, no DC from vamp
 * Tie sense to vamp during pre. The high-pass alone keeps the kick of the vmid ramp for about 0.2 us after pre.
 xsensepre sense pre vamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdet vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 17 fingers against 4 set the detector's own shift for 100 mV
+xpdet vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 17 fingers against 3 set the detector's own shift, about 100 mV of swing at n1
 xpdet1 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet2 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet3 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,19 +45,29 @@ xpdet16 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 
 xpref vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same finger as the detector, narrow lvt devices differ in Vt
 xpref1 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpref2 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref3 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpldet hold_det plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 uA, detector pole near 0.6 MHz
 xplref hold_ref plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xchdet hold_det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
-xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9  $ 4/17 of the detector's, so both holds fall alike after pre
+xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4  $ 3/17 of the detector's, so both holds fall alike after pre
 
 * equalize and charge the hold nodes during pre
 * The 0.2 uA loads alone take microseconds to lift the hold and filter plates, which leaves the OTA inputs
 * below its common-mode range after pre. Both nodes get the same boost, so their common decay after pre cancels.
 xpbdet boost_det pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA unit
-xsbdet hold_det pre_b boost_det vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbdet hold_det boost_b boost_det vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpbref boost_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbref hold_ref pre_b boost_ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsbref hold_ref boost_b boost_ref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Boost only until about 0.15 us after the enable reports vmid and the supply ready, 0.7 us before pre ends.
+* A boost that lasts to the end of pre leaves both holds about 0.15 V above their followers' levels, and the
+* detector's side then comes down only at the valleys, so the loop starts with an error that reads as no swing.
+xbstinvp settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbstinvn settle_b settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbstset bhold settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbstdrain bhold nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 0.5 uA
+xcbst bhold vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 0.1 pF
+xbstoutp boost_b bhold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbstoutn boost_b bhold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 xeqn hold_det pre hold_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xeqp hold_det pre_b hold_ref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -68,9 +78,9 @@ xrfref hold_ref filt_ref vss sky130_fd_pr__res_high_po w=0.35 l=203
 xcfref filt_ref vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * OTA bias cell
-* A weak-inversion beta multiplier gives I = n Vt ln(16) / Rbias. Rbias, the pair's degeneration and the zero
-* resistor are pieces of one res_high_po unit, so gm times Rzero is a ratio of piece counts, 0.44.
-xbdiode bn bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion at 0.2 uA
+* A beta multiplier gives I = n Vt ln(16) / Rbias. Rbias, the pair's degeneration and the zero resistor are
+* pieces of one res_high_po unit, so gm times Rzero is a ratio of piece counts.
+xbdiode bn bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ weak inversion at 1 uA
 xbwide0 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 units against one
 xbwide1 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbwide2 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -87,26 +97,23 @@ xbwide12 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xbwide13 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbwide14 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbwide15 bp bn bsrc vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbias0 bsrc bres1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 5 units, 0.2 uA
-xrbias1 bres1 bres2 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrbias2 bres2 bres3 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrbias3 bres3 bres4 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrbias4 bres4 vss vss sky130_fd_pr__res_high_po w=0.35 l=101
+xrbias0 bsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=101  $ one unit, 1 uA, so the cell settles within pre
 xbpdiode bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpout bn bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start and power-down of the cell
 * Kick the cell out of its zero-current state during pre, which follows every enable.
-xbkick kick pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.25 uA, below the start OTA's pull
+xbkick kick pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ about 1 uA, near the cell current, so the cell leaves pre close to its level
 xbkicksw bn pre_b kick vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbpoff bp en_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbnoff bn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * integrating OTA
-* The pair is degenerated so that it stays linear for errors of about 0.45 V, and its output current is bounded
-* at twice the cell current. Its tails are off during pre, so that it cannot pull against the start OTA.
-xotaon tailgate pre_b bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xotaoff tailgate pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The pair is degenerated so that it stays linear over the detector's whole range, and its output current is
+* bounded at twice the cell current. Its tails stay on during pre, where the equalized holds give it no input,
+* so that its mirror is settled when pre falls.
+xotaon tailgate en_int bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xotaoff tailgate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtailref srcref tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cell current a side
 xtaildet srcdet tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinref mirror filt_ref srcref vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, large area for offset
@@ -130,6 +137,18 @@ xrdeg15 deg15 deg16 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrdeg16 deg16 deg17 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrdeg17 deg17 deg18 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrdeg18 deg18 srcdet vss sky130_fd_pr__res_high_po w=0.35 l=101
+* acquisition gear
+* For about 2 us after pre the pair's degeneration is mostly shorted, which raises the loop's gain and integrator
+* rate, so that a start level some tens of mV off the gate the core needs is pulled in before the envelope leaves
+* the conveyors' linear range. The loop then returns to its own crossover with the integrator already settled.
+xtcharge tramp plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 uA
+xtpre tramp pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtoff tramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xctimer tramp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, about 2 us
+xtinvp fast tramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtinvn fast tramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast deg2 fast deg17 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ shorts 15 of 19 pieces, about four times the gm
+
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, for the gate ceiling
 xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -154,22 +173,23 @@ xtwin x1 gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=
 xgateoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica start level, on during pre
-xprdrain rsrc_drain plow vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 ad=4.872 as=4.872 pd=34.18 ps=34.18  $ 4 uA, about 0.17 V on the replica for loop gain in the start OTA
-xswdrain replica_drain pre_b rsrc_drain vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprtop rsrc_top plow vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=1 ad=4.872 as=4.872 pd=34.18 ps=34.18
-xswtop replica_top pre_b rsrc_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA PTAT, so the start loss rises with temperature
+xswdrain replica_drain pre rsrc_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ nfet, since a pfet at 0.6 V turns off when slow and cold
+xprtop rsrc_top plow vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xswtop replica_top pre rsrc_top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xreplica replica_drain gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The replica sees a fixed drain voltage instead of a linearised swing, so it reads low. Its resistor is set from
-* the gate that code 32 needs at tt. The loss the core needs grows with frequency through the X lag,
-* so codes far from 8 MHz start off their level.
-xrreplica replica_top vmid vss sky130_fd_pr__res_high_po w=1 l=78  $ 25 kohm
+xreplica1 replica_drain gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two loss devices in triode carry the bias cell's PTAT current at the drop that ibias's current makes on the
+* resistor. The resistor is set from the gate that the codes need at tt; with Cc the need hardly moves with the
+* code, but the fast, hot corner still needs about 0.1 V more than this level gives.
+xrreplica replica_top vmid vss sky130_fd_pr__res_high_po w=1 l=372  $ 120 kohm
 
 * start OTA
 * Switch the tail on its drain side. A source switch lets the tail's source rise at the end of pre and kicks nbias.
 xstail stail_sw nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 120 uA during pre only, settles Ci within pre
 xstailsw stail pre stail_sw vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsindrain smirror replica_drain stail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16  $ low Vt for inputs near vmid, long for gain
-xsintop sout replica_top stail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=129.16 ps=129.16
+xsindrain smirror replica_drain stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ small, so the replica nodes keep their poles far above the start loop
+xsintop sout replica_top stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ wide for headroom up to a 1.5 V gate
 xsmirout sout smirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * Release the gate through a small switch. The wide output device alone kicks the gate by about 60 mV as its tail turns off.

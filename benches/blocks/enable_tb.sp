@@ -22,7 +22,7 @@ cclk clk 0 50f
 
 * macro blocks around the sequencer
 vidd vdd vddc 0
-xenable en clk vddc 0 vmid nbias en_int pre enable
+xenable en clk vddc 0 vmid nbias en_int pre settle enable
 xbias ibias en_int vdd 0 nbias pbias bias
 xbuf vdd 0 en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid vpre1 vpre2 x0 x0 x1 x1 x2 x2 vmid_buf
 cen en_int 0 100f

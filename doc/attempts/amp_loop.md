@@ -151,3 +151,44 @@ holds code 32 lies within a few millivolts, far inside the spread between corner
 serve as the start without a faster loop during the first microseconds or a start level that follows the
 code. The 25 kohm value is kept because it avoids the large orbit at code 32. Result: missed, and the
 startup, duty and amp_loop rows stay listed.
+
+## Attempt 11
+
+A phase-lead capacitor Cc of 0.4 pF (two MIM units) across R2, from n1 to x2. R2 Cc cancels most of U1's X
+lag, whose cost in loss grew with the square of the frequency. Run: benches/core.sp through tools/ngrun
+at tt, ss_cold and ff_hot, schematic core, with the ladder scaled by 1.254 to bring code 32 back to
+8.00 MHz. The loss the core needs at codes 0, 32 and 63 went from 85, 59 and 37 uS to 30, 32 and 29 uS at
+tt, from 60 to 30 uS to 19, 24 and 24 uS at ss_cold, and from 134 to 50 uS to 51, 44 and 38 uS at ff_hot.
+In the macro (copies of benches/blocks/macro_diag.sp at codes 0, 32 and 63, tools/ngrun, tt, schematic)
+one start level then held every code. Result: the spread over the codes is gone; the spread over the
+corners remains, so the start is attempt 12.
+
+## Attempt 12
+
+The start level made to follow the corners, with the loop's start mended (design failure notes on the
+hold boost, the bias cell, the start OTA's ringing, the replica switches and the short pre). Run: copies of
+benches/blocks/macro_diag.sp at codes 0, 32 and 63 at tt, ss_cold and ff_hot, 8 us, tools/ngrun,
+schematic core. A forced-gate scan of the same macro (the loss gate held through 1 Mohm, 4 us per point)
+put the gate the core needs near 1.22 V at ss_cold, 1.26 V at tt and 1.34 to 1.38 V at ff_hot, which is
+0.66 to 0.72 V above vmid at every corner. Replica variants, start level at the fall of pre
+(ss_cold / tt / ff_hot):
+
+| replica | start level | result |
+|---|---|---|
+| one device at 1 uA and 200 kohm (saturated) | 1.26 / 1.25 / 1.14 V | ss_cold dies, ff_hot large orbit |
+| two devices in triode, 1 uA PTAT from the bias cell, 40 kohm | 1.23 / 1.26 / 1.30 V | tt and ss_cold codes 32 and 63 hold |
+| the same with 120 kohm (kept) | 1.17 / 1.23 / 1.26 V | as above |
+| current fed from vdd through a diode and 300 kohm | 1.03 / 1.14 / 1.24 V | start OTA out of headroom at ss_cold |
+
+For about 2 us after pre the OTA's degeneration is shorted to 4 of its 19 pieces, which raises the
+loop's gain four times while the start error is pulled in. With the kept replica, at 4 us:
+
+| corner | code 0 | code 32 | code 63 |
+|---|---|---|---|
+| tt | 38 mV, 10.37 MHz | 107 mV, 7.82 MHz | 115 mV, 5.92 MHz |
+| ss_cold | dies after a 437 mV swing at the fall of pre | 165 mV, 6.18 MHz | 175 mV, 4.70 MHz |
+| ff_hot | large orbit, 296 mV, 9.18 MHz | large orbit, 291 mV, 8.69 MHz | 266 mV, 7.57 MHz |
+
+At tt every code runs from the fall of pre with its period within 1% of the final one. ff_hot needs a gate
+about 0.1 V above the start level, and a start on the growing side enters the large orbit before the loop
+can pull it back. Result: met at tt, missed at ss_cold for code 0 and at ff_hot.
