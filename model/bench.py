@@ -1,0 +1,389 @@
+"""Block benches of the model"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import core
+from .core import CODES, Conveyor, Params
+from .corner import read_corner, write_corner
+from .netlist import PORTS, NetlistError, split
+
+ROOT = Path(__file__).resolve().parents[1]
+GRID_HZ = np.arange(3e6, 15.5e6, 1e6)
+VCM = 0.59
+R1_LOAD = 9e3
+R2_LOAD = 9e3
+AMPLITUDE = 0.1
+BOLTZMANN = 1.380649e-23
+
+
+class BenchError(Exception):
+    """A simulation failed or gave no usable figure."""
+
+
+def bias_subckt():
+    return """* bias of one block, as the core bench feeds it
+.subckt wt_bias vdd nbias pbias
+inb vdd nbias 10u
+xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnm pmir nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vpm pbias pmir 0
+.ends wt_bias
+"""
+
+
+def header(title, extra=()):
+    lines = [title,
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             '.include "blocks.spice"']
+    lines += list(extra)
+    lines += [f".param vdd={float(os.environ['SIGNOFF_VDD'])}", f".temp {float(os.environ['SIGNOFF_TEMP'])}",
+              "vsup vdd 0 {vdd}", f"vcm cm 0 {VCM}", "vpre pre 0 0"]
+    return lines
+
+
+def ac_line():
+    return f"ac lin {GRID_HZ.size} {GRID_HZ[0]:.6g} {GRID_HZ[-1]:.6g}"
+
+
+def conveyor_lines(block, drive):
+    """One conveyor with every port held at its DC point through a bias tee, port drive driven."""
+    tag = f"{block}{drive}"
+    load = R1_LOAD if block == "u1" else R2_LOAD
+    lines = [f"xb_{tag} vdd nb_{tag} pb_{tag} wt_bias",
+             f"xd_{tag} py_{tag} px_{tag} pz_{tag} vdd 0 nb_{tag} pb_{tag} wt_{block}",
+             f"rl_{tag} dx_{tag} cm {load}"]
+    for port, dc in (("y", "cm"), ("x", f"dx_{tag}"), ("z", "cm")):
+        lines += [f"lt{port}_{tag} p{port}_{tag} {dc} 10",
+                  f"ct{port}_{tag} p{port}_{tag} a{port}_{tag} 1",
+                  f"va{port}_{tag} a{port}_{tag} 0 dc 0 ac {1 if port == drive else 0}"]
+    return lines
+
+
+def load_lines(drive):
+    """Next stages on n1, x1 and x2 as the core bench has them: comparator running, amplitude loop off."""
+    tag = f"l{drive}"
+    lines = [f"xb_{tag} vdd nb_{tag} pb_{tag} wt_bias",
+             f"xcomp_{tag} px2_{tag} pn1_{tag} vdd pre vdd 0 nb_{tag} pb_{tag} clk_{tag} comparator",
+             f"cclk_{tag} clk_{tag} 0 50f",
+             f"vvamp_{tag} vs_{tag} 0 0.69",
+             f"rvamp_{tag} vs_{tag} vamp_{tag} 10k",
+             f"xloop_{tag} pn1_{tag} px1_{tag} cm vamp_{tag} pre 0 vdd 0 nb_{tag} pb_{tag} amp_loop"]
+    for port in ("n1", "x1", "x2"):
+        lines.append(f"va{port}_{tag} p{port}_{tag} 0 dc {VCM} ac {1 if port == drive else 0}")
+    return lines
+
+
+def rest_lines(drive):
+    """C1, C2, R2 and the wires of the core, every port held, one driven."""
+    tag = f"r{drive}"
+    nets = []
+    for port in PORTS["rest"]:
+        if port in core.NODES:
+            nets.append(f"p{port}_{tag}")
+        else:
+            nets.append({"vdd": "vdd", "vss": "0"}.get(port, "0"))
+    lines = [f"xd_{tag} " + " ".join(nets) + " wt_rest"]
+    for port in core.NODES:
+        lines.append(f"va{port}_{tag} p{port}_{tag} 0 dc {VCM} ac {1 if port == drive else 0}")
+    return lines
+
+
+def vmid_lines():
+    """vmid_buf running, its sense ports closed, a test current into vmid."""
+    return [
+        "iref sref 0 10u",
+        "xsref sref sref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xsout ibias sref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+        "xbias ibias vdd vdd 0 mnb mpb bias",
+        "xbuf vdd 0 vdd pre mnb mpb mvmid mvamp mn1 mn2 mvmid mn1 mn2 mx0 mx0 mx1 mx1 mx2 mx2 vmid_buf",
+        "cmn1 mn1 0 2.2p",
+        "cmn2 mn2 0 1.8p",
+        "iz 0 mvmid dc 0 ac 1",
+    ]
+
+
+def blocks_deck():
+    lines = header("weirtrim model: conveyors, next stages, core passives and vmid")
+    for block in ("u1", "u2"):
+        for drive in ("y", "x", "z"):
+            lines += conveyor_lines(block, drive)
+    for drive in ("n1", "x1", "x2"):
+        lines += load_lines(drive)
+    for drive in core.NODES:
+        lines += rest_lines(drive)
+    lines += vmid_lines()
+    vectors = []
+    for block in ("u1", "u2"):
+        vectors += [f"i(va{port}_{block}{drive})" for drive in "yxz" for port in "yxz"]
+    vectors += [f"i(va{port}_l{drive})" for drive in ("n1", "x1", "x2") for port in ("n1", "x1", "x2")]
+    vectors += [f"i(va{port}_r{drive})" for drive in core.NODES for port in core.NODES]
+    vectors.append("v(mvmid)")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", ac_line(),
+              "wrdata blocks " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def ladder_deck():
+    lines = header("weirtrim model: R1 ladder admittance at every code",
+                   [f'.include "{ROOT}/benches/sel_static.inc"'])
+    select = "sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 " \
+             "sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7"
+    lines += [f"xa ta ma {select} 0 wt_ladder", f"vta ta 0 dc {VCM} ac 1", f"vma ma 0 dc {VCM} ac 0",
+              f"xb tb mb {select} 0 wt_ladder", f"vtb tb 0 dc {VCM} ac 0", f"vmb mb 0 dc {VCM} ac 1",
+              f"xr tr mr {select} 0 wt_ladder", f"itr 0 tr 10u", f"vmr mr 0 dc {VCM}"]
+    codes = " ".join(str(code) for code in range(CODES))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"foreach code {codes}",
+              "  alterparam code = $code", "  reset", "  op", f"  let r1 = (v(tr) - {VCM}) / 10u",
+              "  echo \"ladder_r1 $code $&r1\"", "  " + ac_line(),
+              "  wrdata ladder_$code i(vta) i(vma) i(vtb) i(vmb)", "  destroy all", "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(loss, frequency):
+    """osc_core at code 32 in the core bench's fixture, n1 held through a noiseless 100 ohm."""
+    lines = header("weirtrim model: noise of the core at code 32",
+                   [f'.include "{ROOT}/benches/sel_static.inc"'])
+    select = "sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 " \
+             "sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7"
+    lines += [".param code=32",
+              "xbias vdd nbias pbias wt_bias",
+              "rvmid cm vmid 20",
+              f"vdrive drive 0 dc {VCM} ac 1",
+              "rdrive drive n1 100 noisy=0",
+              f"vhold hold 0 {VCM}",
+              "lhold hold n2 10",
+              f"rloss n1 0 {1 / loss:.6g} noisy=0",
+              f"rtwin x1 vmid {1 / loss:.6g} noisy=0",
+              f"xcore n1 n2 x1 x2 vmid {select} vdd 0 nbias pbias osc_core",
+              "xcomp x2 n1 vdd pre vdd 0 nbias pbias clk comparator",
+              "cclk clk 0 50f",
+              "vvamp vs 0 0.69",
+              "rvamp vs vamp 10k",
+              "xloop n1 x1 vmid vamp pre 0 vdd 0 nbias pbias amp_loop"]
+    low, high = 0.98 * frequency, 1.02 * frequency
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"ac lin 3 {low:.8g} {high:.8g}", "wrdata transfer v(n1)",
+              f"noise v(n1) vdrive lin 3 {low:.8g} {high:.8g}", "setplot noise1",
+              "wrdata density onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*error", line, re.I) or "aborted" in line or "Timestep too small" in line]
+    if bad:
+        raise BenchError(f"{name}: {bad[0].strip()}; see {folder / name}.log")
+    return log
+
+
+def read_columns(path, vectors, points):
+    """Complex vectors of a wrdata file with one scale column and re, im columns for each vector."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.shape != (points, 1 + 2 * len(vectors)) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: {data.shape} values, {(points, 1 + 2 * len(vectors))} expected")
+    values = data[:, 1::2] + 1j * data[:, 2::2]
+    return {vector: values[:, index] for index, vector in enumerate(vectors)}
+
+
+def port_current(values, name):
+    """Current into a port from its test source, whose own current flows from + to - inside it."""
+    return -values[f"i({name})"]
+
+
+def measure_blocks(folder):
+    text, vectors = blocks_deck()
+    run(folder, "blocks", text)
+    values = read_columns(folder / "blocks", vectors, GRID_HZ.size)
+
+    conveyors = {}
+    for block, sign in (("u1", -1), ("u2", 1)):
+        matrix = np.zeros((GRID_HZ.size, 3, 3), complex)
+        for column, drive in enumerate("yxz"):
+            for row, port in enumerate("yxz"):
+                matrix[:, row, column] = port_current(values, f"va{port}_{block}{drive}")
+        conveyors[block] = Conveyor.from_admittance(sign, matrix)
+
+    load = np.zeros((GRID_HZ.size, 3, 3), complex)
+    for column, drive in enumerate(("n1", "x1", "x2")):
+        for row, port in enumerate(("n1", "x1", "x2")):
+            load[:, row, column] = port_current(values, f"va{port}_l{drive}")
+
+    rest = np.zeros((GRID_HZ.size, 5, 5), complex)
+    for column, drive in enumerate(core.NODES):
+        for row, port in enumerate(core.NODES):
+            rest[:, row, column] = port_current(values, f"va{port}_r{drive}")
+    return conveyors, load, rest, values["v(mvmid)"]
+
+
+def passives(rest):
+    """C to ground, coupling C and R2 of the core's own passives, from their admittance near 8 MHz."""
+    index = int(np.argmin(abs(GRID_HZ - 8e6)))
+    omega = 2 * np.pi * GRID_HZ[index]
+    matrix = rest[index]
+    r2 = -1 / matrix[core.X2, core.N1].real
+    coupling = np.zeros((5, 5))
+    for a in range(5):
+        for b in range(5):
+            if a != b:
+                coupling[a, b] = -matrix[a, b].imag / omega
+    c_ground = matrix.sum(axis=1).imag / omega
+    return c_ground, np.triu(coupling, 1), r2
+
+
+def measure_ladder(folder):
+    log = run(folder, "ladder", ladder_deck())
+    r1 = np.full(CODES, np.nan)
+    for code, value in re.findall(r"^ladder_r1 (\d+) (\S+)", log, re.M):
+        r1[int(code)] = float(value)
+    if not np.all(np.isfinite(r1)):
+        raise BenchError("ladder: the DC resistance of some code is missing")
+    vectors = ["i(vta)", "i(vma)", "i(vtb)", "i(vmb)"]
+    ladder = np.zeros((CODES, GRID_HZ.size, 3), complex)
+    for code in range(CODES):
+        values = read_columns(folder / f"ladder_{code}", vectors, GRID_HZ.size)
+        ladder[code, :, 0] = port_current(values, "vta")
+        ladder[code, :, 1] = (values["i(vma)"] + values["i(vtb)"]) / 2
+        ladder[code, :, 2] = port_current(values, "vmb")
+    return r1, ladder
+
+
+def node_capacitance(params, node, frequency):
+    """Capacitance at one node to ground, with every other node held, conveyor inputs and loads included."""
+    omega = 2 * np.pi * frequency
+    total = params.c_ground[node] + params.coupling[node].sum() + params.coupling[:, node].sum()
+    total += core.interpolate(params.grid_hz, params.u1.yy, frequency).imag / omega
+    total += core.interpolate(params.grid_hz, params.load[:, 0, 0], frequency).imag / omega
+    return total
+
+
+def jitter(folder, params, temperature):
+    """Period jitter estimate at code 32: white noise at n1 diffusing the phase of a sine of the set amplitude.
+
+    The core's own noise is taken from .noise as a current at n1, the loss device and its twin add their
+    channel noise as conductances of the needed loss, and the phase diffuses as for a sinusoidal oscillator
+    (impulse sensitivity of rms 1/sqrt 2) on the charge swing of n1. The comparator's own noise is left out.
+    """
+    fixture = core.bench_fixture(params)
+    frequency, loss = core.oscillation(fixture, 32)
+    run(folder, "noise", noise_deck(loss, frequency))
+    transfer = read_columns(folder / "transfer", ["v(n1)"], 3)["v(n1)"][1]
+    try:
+        density = np.loadtxt(folder / "density", skiprows=1, ndmin=2)[1, 1]
+    except (OSError, ValueError, IndexError) as error:
+        raise BenchError(f"noise: {error}") from None
+    drive = (1 - transfer) / 100
+    impedance = abs(transfer / drive)
+    kelvin = temperature + 273.15
+    current = (density / impedance) ** 2 + 2 * 4 * BOLTZMANN * kelvin * loss
+    charge = node_capacitance(fixture, core.N1, frequency) * params.amplitude
+    omega = 2 * np.pi * frequency
+    sigma = np.sqrt(0.5 * current / frequency / (2 * charge ** 2 * omega ** 2))
+    return sigma, np.sqrt(current), frequency
+
+
+def summary(params):
+    """Block figures near 8 MHz, for the printed table."""
+    grid = params.grid_hz
+    f8 = 8e6
+    figures = {}
+    for index, conveyor in ((1, params.u1), (2, params.u2)):
+        p = conveyor.at(grid, f8)
+        low = conveyor.at(grid, grid[0])
+        figures[f"rx{index}_ohm"] = low["zx"].real
+        figures[f"alpha{index}"] = abs(p["alpha"])
+        figures[f"xphase{index}_deg"] = np.degrees(np.angle(p["beta"]))
+        figures[f"zphase{index}_deg"] = np.degrees(np.angle(p["alpha"]))
+        figures[f"gz{index}_us"] = p["yz"].real * 1e6
+        figures[f"cz{index}_ff"] = p["yz"].imag / (2 * np.pi * f8) * 1e15
+    figures["c1_pf"] = params.c_ground[core.N1] * 1e12
+    figures["c2_pf"] = params.c_ground[core.N2] * 1e12
+    figures["r2_kohm"] = params.r2 / 1e3
+    figures["r1_code32_kohm"] = params.r1[32] / 1e3
+    figures["zvmid_ohm"] = abs(core.interpolate(grid, params.zvmid, f8))
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        blocks, kind = split(netlist)
+        (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks)
+        print(f"model.bench: {kind} osc_core split into its conveyors, ladder and passives", flush=True)
+
+        # blocks and ladder, one ngspice each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            blocks_job = pool.submit(measure_blocks, folder)
+            ladder_job = pool.submit(measure_ladder, folder)
+            conveyors, load, rest, zvmid = blocks_job.result()
+            r1, ladder = ladder_job.result()
+        print("model.bench: block benches done", flush=True)
+
+        c_ground, coupling, r2 = passives(rest)
+        params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
+                        zvmid, True, AMPLITUDE,
+                        {"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
+                         "temp_c": temperature})
+
+        # corner file, written and read back
+        path = folder / f"corner_{corner}.toml"
+        write_corner(path, params)
+        params = read_corner(path)
+        print(f"model.bench: corner file {path}", flush=True)
+
+        table = core.frequencies(params)
+        code, hertz = core.nearest_code(params)
+        fixture = core.bench_fixture(params)
+        bench_f32, bench_loss = core.oscillation(fixture, 32)
+        sigma, current, _ = jitter(folder, params, temperature)
+    except (BenchError, NetlistError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"model.bench: {error}")
+
+    steps = 100 * (table[:-1] / table[1:] - 1)
+    with open(folder / "table.txt", "w") as out:
+        out.write("code f_hz\n")
+        out.writelines(f"{index} {value:.6f}\n" for index, value in enumerate(table))
+    figures = {
+        "f_mhz": table[32] / 1e6,
+        "code": code,
+        "f_code_mhz": hertz / 1e6,
+        "f_code0_mhz": table[0] / 1e6,
+        "f_code63_mhz": table[63] / 1e6,
+        "max_step_pct": steps.max(),
+        "min_step_pct": steps.min(),
+        "f_bench_mhz": bench_f32 / 1e6,
+        "loss_us": bench_loss * 1e6,
+        "residual": core.residual(params, 32),
+        "jitter_ps": sigma * 1e12,
+        "noise_pa": current * 1e12,
+        **summary(params),
+    }
+    print("# model figures: f at code 32 with vmid_buf, f_bench with the core bench's fixture; "
+          "jitter_ps is an estimate from .noise")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
