@@ -73,3 +73,8 @@ layout:
 
 clean:
 	rm -rf build run spec
+
+# Monte Carlo trim yield from the model at every process corner, 1.8 V and 27 C, recorded in the document Trim yield
+.PHONY: yield
+yield:
+	$(PYTHON) tools/trim_yield.py

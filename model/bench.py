@@ -19,6 +19,8 @@ GRID_HZ = np.arange(3e6, 15.5e6, 1e6)
 VCM = 0.59
 R1_LOAD = 9e3
 R2_LOAD = 9e3
+LATCH_HIGH = 0.87
+LATCH_LOW = 0.355
 AMPLITUDE = 0.1
 BOLTZMANN = 1.380649e-23
 
@@ -68,10 +70,16 @@ def conveyor_lines(block, drive):
     return lines
 
 
-def load_lines(drive):
-    """Next stages on n1, x1 and x2 as the core bench has them: comparator running, amplitude loop off."""
-    tag = f"l{drive}"
-    lines = [f"xb_{tag} vdd nb_{tag} pb_{tag} wt_bias",
+def load_lines(drive, state):
+    """Next stages on n1, x1 and x2 as the core bench has them: comparator running, amplitude loop off.
+
+    With its inputs equal the comparator's operating point can land on the balanced, unstable one of its
+    latch, so the latch is set by nodeset to one side (state 0, right high, clk low) or the other.
+    """
+    tag = f"l{state}{drive}"
+    high, low = (LATCH_HIGH, LATCH_LOW) if state == 0 else (LATCH_LOW, LATCH_HIGH)
+    lines = [f".nodeset v(xcomp_{tag}.left)={low} v(xcomp_{tag}.right)={high}",
+             f"xb_{tag} vdd nb_{tag} pb_{tag} wt_bias",
              f"xcomp_{tag} px2_{tag} pn1_{tag} vdd pre vdd 0 nb_{tag} pb_{tag} clk_{tag} comparator",
              f"cclk_{tag} clk_{tag} 0 50f",
              f"vvamp_{tag} vs_{tag} 0 0.69",
@@ -112,23 +120,36 @@ def vmid_lines():
 
 
 def blocks_deck():
-    lines = header("weirtrim model: conveyors, next stages, core passives and vmid")
+    lines = header("weirtrim model: conveyors, core passives and vmid")
     for block in ("u1", "u2"):
         for drive in ("y", "x", "z"):
             lines += conveyor_lines(block, drive)
-    for drive in ("n1", "x1", "x2"):
-        lines += load_lines(drive)
     for drive in core.NODES:
         lines += rest_lines(drive)
     lines += vmid_lines()
     vectors = []
     for block in ("u1", "u2"):
         vectors += [f"i(va{port}_{block}{drive})" for drive in "yxz" for port in "yxz"]
-    vectors += [f"i(va{port}_l{drive})" for drive in ("n1", "x1", "x2") for port in ("n1", "x1", "x2")]
     vectors += [f"i(va{port}_r{drive})" for drive in core.NODES for port in core.NODES]
     vectors.append("v(mvmid)")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", ac_line(),
               "wrdata blocks " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def load_deck():
+    """Next stages alone, in a deck of their own: in a large deck the operating point falls back on
+    stepping, which drops the nodesets that latch the comparators."""
+    lines = header("weirtrim model: comparator and amplitude loop on n1, x1 and x2")
+    for state in (0, 1):
+        for drive in ("n1", "x1", "x2"):
+            lines += load_lines(drive, state)
+    vectors = [f"i(va{port}_l{state}{drive})" for state in (0, 1) for drive in ("n1", "x1", "x2")
+               for port in ("n1", "x1", "x2")]
+    latches = " ".join(f"v(xcomp_l{state}{drive}.left) v(xcomp_l{state}{drive}.right)"
+                       for state in (0, 1) for drive in ("n1", "x1", "x2"))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", f"print {latches}", ac_line(),
+              "wrdata load " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
 
@@ -213,6 +234,19 @@ def measure_blocks(folder):
     text, vectors = blocks_deck()
     run(folder, "blocks", text)
     values = read_columns(folder / "blocks", vectors, GRID_HZ.size)
+    text, load_vectors = load_deck()
+    log = run(folder, "load", text)
+    values.update(read_columns(folder / "load", load_vectors, GRID_HZ.size))
+
+    # refuse a comparator left on the balanced point of its latch
+    for state in (0, 1):
+        for drive in ("n1", "x1", "x2"):
+            found = {side: re.search(rf"v\(xcomp_l{state}{drive}\.{side}\) = (\S+)", log) for side in ("left", "right")}
+            if not all(found.values()):
+                raise BenchError(f"load: the latch of comparator l{state}{drive} was not printed")
+            split = float(found["right"][1]) - float(found["left"][1])
+            if split * (1 if state == 0 else -1) < 0.1:
+                raise BenchError(f"load: comparator l{state}{drive} did not latch ({split:+.3f} V)")
 
     conveyors = {}
     for block, sign in (("u1", -1), ("u2", 1)):
@@ -222,10 +256,11 @@ def measure_blocks(folder):
                 matrix[:, row, column] = port_current(values, f"va{port}_{block}{drive}")
         conveyors[block] = Conveyor.from_admittance(sign, matrix)
 
-    load = np.zeros((GRID_HZ.size, 3, 3), complex)
-    for column, drive in enumerate(("n1", "x1", "x2")):
-        for row, port in enumerate(("n1", "x1", "x2")):
-            load[:, row, column] = port_current(values, f"va{port}_l{drive}")
+    load = np.zeros((2, GRID_HZ.size, 3, 3), complex)
+    for state in (0, 1):
+        for column, drive in enumerate(("n1", "x1", "x2")):
+            for row, port in enumerate(("n1", "x1", "x2")):
+                load[state, :, row, column] = port_current(values, f"va{port}_l{state}{drive}")
 
     rest = np.zeros((GRID_HZ.size, 5, 5), complex)
     for column, drive in enumerate(core.NODES):
@@ -266,21 +301,12 @@ def measure_ladder(folder):
     return r1, ladder
 
 
-def node_capacitance(params, node, frequency):
-    """Capacitance at one node to ground, with every other node held, conveyor inputs and loads included."""
-    omega = 2 * np.pi * frequency
-    total = params.c_ground[node] + params.coupling[node].sum() + params.coupling[:, node].sum()
-    total += core.interpolate(params.grid_hz, params.u1.yy, frequency).imag / omega
-    total += core.interpolate(params.grid_hz, params.load[:, 0, 0], frequency).imag / omega
-    return total
-
-
 def jitter(folder, params, temperature):
-    """Period jitter estimate at code 32: white noise at n1 diffusing the phase of a sine of the set amplitude.
+    """Period jitter estimate at code 32 from the core's noise at n1.
 
-    The core's own noise is taken from .noise as a current at n1, the loss device and its twin add their
-    channel noise as conductances of the needed loss, and the phase diffuses as for a sinusoidal oscillator
-    (impulse sensitivity of rms 1/sqrt 2) on the charge swing of n1. The comparator's own noise is left out.
+    .noise gives the voltage noise at n1 with n1 held through a noiseless 100 ohm, so the noise current
+    there is that voltage over 100 ohm in parallel with the core. The loss device and its twin add
+    4kTG each, as channels at zero drain voltage. The comparator's own noise is left out.
     """
     fixture = core.bench_fixture(params)
     frequency, loss = core.oscillation(fixture, 32)
@@ -290,14 +316,12 @@ def jitter(folder, params, temperature):
         density = np.loadtxt(folder / "density", skiprows=1, ndmin=2)[1, 1]
     except (OSError, ValueError, IndexError) as error:
         raise BenchError(f"noise: {error}") from None
-    drive = (1 - transfer) / 100
-    impedance = abs(transfer / drive)
+    if not np.isfinite(density) or density <= 0:
+        raise BenchError(f"noise: output noise {density} at n1")
+    impedance = abs(100 * transfer)
     kelvin = temperature + 273.15
     current = (density / impedance) ** 2 + 2 * 4 * BOLTZMANN * kelvin * loss
-    charge = node_capacitance(fixture, core.N1, frequency) * params.amplitude
-    omega = 2 * np.pi * frequency
-    sigma = np.sqrt(0.5 * current / frequency / (2 * charge ** 2 * omega ** 2))
-    return sigma, np.sqrt(current), frequency
+    return core.period_jitter(fixture, current), np.sqrt(current), core.effective_capacitance(fixture)
 
 
 def summary(params):
@@ -319,6 +343,8 @@ def summary(params):
     figures["r2_kohm"] = params.r2 / 1e3
     figures["r1_code32_kohm"] = params.r1[32] / 1e3
     figures["zvmid_ohm"] = abs(core.interpolate(grid, params.zvmid, f8))
+    for state in (0, 1):
+        figures[f"cload{state}_n1_ff"] = core.interpolate(grid, params.load[state, :, 0, 0], f8).imag / (2 * np.pi * f8) * 1e15
     return figures
 
 
@@ -342,8 +368,8 @@ def main():
 
         c_ground, coupling, r2 = passives(rest)
         params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
-                        zvmid, True, AMPLITUDE,
-                        {"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
+                        zvmid, loss_to_vmid=True, amplitude=AMPLITUDE,
+                        info={"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
                          "temp_c": temperature})
 
         # corner file, written and read back
@@ -356,7 +382,7 @@ def main():
         code, hertz = core.nearest_code(params)
         fixture = core.bench_fixture(params)
         bench_f32, bench_loss = core.oscillation(fixture, 32)
-        sigma, current, _ = jitter(folder, params, temperature)
+        sigma, current, tank = jitter(folder, params, temperature)
     except (BenchError, NetlistError, ValueError, KeyError, OSError) as error:
         sys.exit(f"model.bench: {error}")
 
@@ -377,6 +403,7 @@ def main():
         "residual": core.residual(params, 32),
         "jitter_ps": sigma * 1e12,
         "noise_pa": current * 1e12,
+        "tank_pf": tank * 1e12,
         **summary(params),
     }
     print("# model figures: f at code 32 with vmid_buf, f_bench with the core bench's fixture; "

@@ -68,9 +68,10 @@ class Params:
     r2: float                       # R2 from x2 to n1 (ohm)
     r1: np.ndarray                  # ladder DC resistance at every code (ohm)
     ladder: np.ndarray              # ladder admittances y_top, y_through, y_vmid: codes x grid x 3
-    load: np.ndarray                # next stages on n1, x1, x2: grid x 3 x 3 admittance
+    load: np.ndarray                # next stages on n1, x1, x2, comparator in either state: 2 x grid x 3 x 3 (S)
     zvmid: np.ndarray               # vmid's impedance on the grid (ohm)
     loss_to_vmid: bool = True       # the loss device returns to vmid; the core bench takes it to ground
+    comparator_state: int = -1      # 0 or 1 for one latched state of the comparator, -1 for their mean
     amplitude: float = 0.1          # peak at n1 held by the amplitude loop (V)
     info: dict = field(default_factory=dict)
 
@@ -90,7 +91,7 @@ def ideal(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0):
     ladder[:, :, 2] = (1 / r1)[:, None]
     c_ground = np.array([c1, c2, 0.0, 0.0, 0.0])
     return Params(grid, Conveyor.ideal(-1, grid.size, alpha1), Conveyor.ideal(+1, grid.size, alpha2),
-                  c_ground, np.zeros((5, 5)), float(r2), r1, ladder, np.zeros((grid.size, 3, 3), complex),
+                  c_ground, np.zeros((5, 5)), float(r2), r1, ladder, np.zeros((2, grid.size, 3, 3), complex),
                   np.zeros(grid.size, complex))
 
 
@@ -139,10 +140,13 @@ def system(params, code, frequency, loss, twin):
     admittance(VMID, None, np.where(abs(zvmid) > 0, 1 / np.where(abs(zvmid) > 0, zvmid, 1), 1e9))
 
     # next stages on n1, x1 and x2
+    # The comparator's first stage latches one way or the other, and its input admittance differs between
+    # the two. While the clock runs it spends half of each period in each, so the mean is taken.
+    load = params.load.mean(axis=0) if params.comparator_state < 0 else params.load[params.comparator_state]
     ports = (N1, X1, X2)
     for i, a in enumerate(ports):
         for j, b in enumerate(ports):
-            matrix[:, a, b] += interpolate(grid, params.load[:, i, j], frequency)
+            matrix[:, a, b] += interpolate(grid, load[:, i, j], frequency)
 
     # conveyors: U1 from n1 to x1 into n2, U2 from n2 to x2 into n2
     for branch, conveyor, (y, x, z) in ((5, params.u1, (N1, X1, N2)), (6, params.u2, (N2, X2, N2))):
@@ -238,6 +242,39 @@ def residual(params, code=32, loss=0.0):
     return params.r2 * (loss - oscillation(params, code)[1])
 
 
+def input_admittance(params, code, frequency, loss, twin):
+    """Admittance of the whole core seen at n1, loss and twin included."""
+    matrix = system(params, code, frequency, loss, twin)
+    minor = np.delete(np.delete(matrix, N1, axis=1), N1, axis=2)
+    return np.linalg.det(matrix) / np.linalg.det(minor)
+
+
+def effective_capacitance(params, code=32):
+    """Half the slope of the susceptance at n1 at the oscillation, the capacitance of an equivalent tank.
+
+    For equal capacitors and ideal conveyors it is C1 / 2, because C2 stores as much as C1 and the
+    conveyors turn its susceptance around.
+    """
+    frequency, loss = oscillation(params, code)
+    step = 1e-4 * frequency
+    upper, lower = input_admittance(params, code, [frequency + step, frequency - step], loss, loss).imag
+    return (upper - lower) / (2 * 2 * np.pi * step) / 2
+
+
+def period_jitter(params, noise_density, code=32):
+    """Period jitter (s rms) of a sine of the set amplitude at n1, from white noise current (A^2/Hz) there.
+
+    The phase diffuses by Gamma_rms^2 S T / (2 q^2) a period, q being the tank's charge swing and Gamma_rms
+    the rms impulse sensitivity of a sine, 1/sqrt 2.
+    """
+    frequency, _ = oscillation(params, code)
+    charge = effective_capacitance(params, code) * params.amplitude
+    omega = 2 * np.pi * frequency
+    return np.sqrt(0.5 * noise_density / frequency / (2 * charge ** 2 * omega ** 2))
+
+
 def bench_fixture(params, zvmid_ohm=20.0):
-    """The core as the core bench holds it: vmid from a 20 ohm source and the loss taken to ground."""
-    return replace(params, zvmid=np.full(params.grid_hz.size, zvmid_ohm, complex), loss_to_vmid=False)
+    """The core as the core bench holds it: vmid from a 20 ohm source, the loss taken to ground, and the
+    comparator latched with clk low (state 0), where the bench's operating point leaves it."""
+    return replace(params, zvmid=np.full(params.grid_hz.size, zvmid_ohm, complex), loss_to_vmid=False,
+                   comparator_state=0)

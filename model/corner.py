@@ -145,7 +145,7 @@ def read_corner(path):
         conveyors.append(Conveyor(sign, **values))
 
     # next stages and ladder
-    load = reader.complex(reader.table("load"), "y", (points, 3, 3), "load.")
+    load = reader.complex(reader.table("load"), "y", (2, points, 3, 3), "load.")
     ladder_table = reader.table("ladder")
     r1 = reader.array(ladder_table, "r1_ohm", (CODES,), "ladder.")
     if np.any(r1 <= 0):
@@ -159,4 +159,4 @@ def read_corner(path):
         if not isinstance(value, (str, int, float)):
             reader.fail(f"unknown entry {key}")
     return Params(grid, conveyors[0], conveyors[1], c_ground, coupling, r2, r1, ladder, load, zvmid,
-                  loss_to_vmid, amplitude, info)
+                  loss_to_vmid=loss_to_vmid, amplitude=amplitude, info=info)
