@@ -358,7 +358,7 @@ def main():
         (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks)
         print(f"model.bench: {kind} osc_core split into its conveyors, ladder and passives", flush=True)
 
-        # blocks and ladder, one ngspice each
+        # simulate the blocks and the ladder, one ngspice each
         with ThreadPoolExecutor(max_workers=2) as pool:
             blocks_job = pool.submit(measure_blocks, folder)
             ladder_job = pool.submit(measure_ladder, folder)
@@ -372,7 +372,7 @@ def main():
                         info={"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
                          "temp_c": temperature})
 
-        # corner file, written and read back
+        # write the corner file and read it back
         path = folder / f"corner_{corner}.toml"
         write_corner(path, params)
         params = read_corner(path)

@@ -115,7 +115,7 @@ def system(params, code, frequency, loss, twin):
         matrix[:, a, b] -= y
         matrix[:, b, a] -= y
 
-    # capacitors and R2
+    # stamp the capacitors and R2
     for node in range(5):
         admittance(node, None, 1j * omega * params.c_ground[node])
     for a in range(5):
@@ -124,22 +124,22 @@ def system(params, code, frequency, loss, twin):
                 admittance(a, b, 1j * omega * params.coupling[a, b])
     admittance(X2, N1, 1 / params.r2)
 
-    # R1 ladder from x1 to vmid, its admittance at this frequency
+    # stamp the R1 ladder from x1 to vmid
     y_top, y_through, y_vmid = (interpolate(grid, params.ladder[code, :, k], frequency) for k in range(3))
     matrix[:, X1, X1] += y_top
     matrix[:, X1, VMID] -= y_through
     matrix[:, VMID, X1] -= y_through
     matrix[:, VMID, VMID] += y_vmid
 
-    # loss on n1 and its twin on x1
+    # stamp the loss on n1 and its twin on x1
     admittance(N1, VMID if params.loss_to_vmid else None, loss)
     admittance(X1, VMID, twin)
 
-    # vmid's own impedance, an ideal source where it is zero
+    # stamp vmid's own impedance, an ideal source where it is zero
     zvmid = interpolate(grid, params.zvmid, frequency)
     admittance(VMID, None, np.where(abs(zvmid) > 0, 1 / np.where(abs(zvmid) > 0, zvmid, 1), 1e9))
 
-    # next stages on n1, x1 and x2
+    # stamp the next stages on n1, x1 and x2
     # The comparator's first stage latches one way or the other, and its input admittance differs between
     # the two. While the clock runs it spends half of each period in each, so the mean is taken.
     load = params.load.mean(axis=0) if params.comparator_state < 0 else params.load[params.comparator_state]
@@ -148,7 +148,7 @@ def system(params, code, frequency, loss, twin):
         for j, b in enumerate(ports):
             matrix[:, a, b] += interpolate(grid, load[:, i, j], frequency)
 
-    # conveyors: U1 from n1 to x1 into n2, U2 from n2 to x2 into n2
+    # stamp U1 (n1 to x1, into n2) and U2 (n2 to x2, into n2)
     for branch, conveyor, (y, x, z) in ((5, params.u1, (N1, X1, N2)), (6, params.u2, (N2, X2, N2))):
         p = conveyor.at(grid, frequency)
         matrix[:, y, y] += p["yy"]

@@ -111,7 +111,7 @@ def read_corner(path):
         raise ValueError(f"corner file {path}: not valid TOML ({error})") from None
     reader = _Reader(path, data)
 
-    # header and grid
+    # check the header and the grid
     if data.get("format") != FORMAT or data.get("version") != VERSION:
         reader.fail(f'format must be "{FORMAT}" version {VERSION}')
     grid_value = reader.value(data, "grid_hz", "")
@@ -126,7 +126,7 @@ def read_corner(path):
     if not isinstance(loss_to_vmid, bool):
         reader.fail("loss_to_vmid must be true or false")
 
-    # passive core
+    # read the passive core
     core = reader.table("core")
     c_ground = reader.array(core, "c_ground_f", (5,), "core.")
     coupling = reader.array(core, "coupling_f", (5, 5), "core.")
@@ -135,7 +135,7 @@ def read_corner(path):
         reader.fail("core.r2_ohm must be positive")
     zvmid = reader.complex(core, "zvmid_ohm", (points,), "core.")
 
-    # conveyors
+    # read the conveyors
     conveyors = []
     for name, sign in (("u1", -1), ("u2", 1)):
         table = reader.table(name)
@@ -144,7 +144,7 @@ def read_corner(path):
         values = {key: reader.complex(table, key, (points,), f"{name}.") for key in CONVEYOR_KEYS}
         conveyors.append(Conveyor(sign, **values))
 
-    # next stages and ladder
+    # read the next stages and the ladder
     load = reader.complex(reader.table("load"), "y", (2, points, 3, 3), "load.")
     ladder_table = reader.table("ladder")
     r1 = reader.array(ladder_table, "r1_ohm", (CODES,), "ladder.")

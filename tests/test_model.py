@@ -8,6 +8,9 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+if not (ROOT / "model" / "__init__.py").exists():
+    # The measurement mutants are tried on a copy that holds tools/ and tests/ alone.
+    pytest.skip("no model package beside these tests", allow_module_level=True)
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import core, netlist  # noqa: E402

@@ -62,7 +62,7 @@ fixture and prints its error against the codes.txt that benches/core.sp writes a
 
 `python3 -m model.bench` is the command bench `model` of signoff/weirtrim.toml. At each corner it splits
 the osc_core of `$SIGNOFF_NETLIST` into U1, U2, the R1 ladder and the rest (C1, C2, R2 and the wires),
-simulates them in two ngspice runs, writes the corner file corner_CORNER.toml in `$SIGNOFF_DIR`, reads it
+simulates them in three ngspice runs (two at a time), writes the corner file corner_CORNER.toml in `$SIGNOFF_DIR`, reads it
 back, solves it and prints its figures. It exits non-zero when a simulation fails or a figure is missing.
 A corner takes about 25 s.
 
@@ -76,7 +76,7 @@ the blocks are the cells' own instances.
 | conveyors | each port held at its DC point through a bias tee and driven in turn, giving the 3 x 3 admittance of U1 and of U2 |
 | ladder | the DC resistance and the two-port admittance top to vmid at every code, through sel lines of 1.5 kohm |
 | core passives | the 5 x 5 admittance of C1, C2, R2 and the wires, turned into C to ground, coupling C and R2 at 8 MHz |
-| next stages | the comparator running and the amplitude loop with its loss off, as a three-port on n1, x1 and x2 |
+| next stages | the comparator running, its latch set to each side in turn, and the amplitude loop with its loss off, as a three-port on n1, x1 and x2 |
 | vmid | vmid_buf running, its output impedance |
 | noise | osc_core at code 32 in the core bench's fixture, .noise at n1 |
 
@@ -110,7 +110,7 @@ must be present with exactly this shape and finite values, or `read_corner` refu
 | core.r2_ohm | number | ohm |
 | core.zvmid_ohm | N complex | ohm |
 | u1, u2 | sign (-1, +1) and the nine parameters above, N complex each | S, ohm or none |
-| load.y | N x 3 x 3 complex (n1, x1, x2) | S |
+| load.y | 2 x N x 3 x 3 complex (comparator state, then n1, x1, x2) | S |
 | ladder.r1_ohm | 64 | ohm |
 | ladder.y_top, y_through, y_vmid | 64 x N complex | S |
 
@@ -124,16 +124,22 @@ and `model` at each corner, this commit):
 
 | corner | error at code 0 | error at code 32 | error at code 63 | range over 64 codes |
 |---|---|---|---|---|
-| tt | +0.37% | +0.28% | +0.04% | +0.04 to +0.37% |
-| ss_cold | +0.30% | +0.14% | -0.13% | -0.13 to +0.30% |
-| ff_hot | +0.16% | +0.46% | +0.32% | +0.16 to +0.46% |
+| tt | -0.03% | +0.02% | -0.02% | -0.03 to +0.02% |
+| ss_cold | +0.02% | +0.02% | -0.03% | -0.03 to +0.02% |
+| ff_hot | -0.35% | -0.01% | -0.01% | -0.35 to +0.03% |
 
-The loss that the model needs lies 0 to 2.1 uS below the core bench's at every code. The model reads
-high by up to 0.46%, which is inside the 0.5% of the model_agree row with little margin. Note that the core
-bench solves the loss from two twins of 17 and 25 uS and extrapolates linearly, which the model's exact
-solution puts 0.02 to 0.19% above its own answer at tt, so the model's own error against the transistors
-is somewhat larger than the table shows. The comparison with the trimmed macro itself, which model_agree
-judges, waits for the trim bench to print model_err_pct.
+The loss that the model needs lies within 1.3 uS of the core bench's at every code. The error at ff_hot's
+lowest codes is the core bench's own: it solves the loss from two twins of about 48 and 67 uS (res_high_po of
+20 and 14 um, nominal) and extrapolates linearly to the 135 uS that code 0 needs there. The model made
+to do the same, with those twins 10% either way, reads 0.40 to 0.53% above its exact answer at code 0 and
+less than 0.1% at codes 32 and 63.
+
+The comparator's first stage is a latch, and with its inputs equal the operating point can land on the
+latch's balanced, unstable point, where its input admittance is quite different. The next-stage bench
+therefore sets the latch to each side by nodeset. The core bench's operating point leaves it with clk low
+(state 0), which `bench_fixture` uses. While the clock runs the comparator spends half of each period in
+each state, so the model of the macro takes the mean of the two. The comparison with the trimmed macro
+itself, which model_agree judges, waits for the trim bench to print model_err_pct.
 
 ## Period jitter estimate
 
@@ -146,9 +152,14 @@ charge swing of the equivalent tank at n1. The tank's capacitance is half the sl
 susceptance at n1, C1 / 2 for ideal conveyors and equal capacitors, because C2 stores as much energy as
 C1. The comparator's own noise and flicker noise are left out.
 
+The figures below come from the model bench at each corner (`signoff sim signoff/weirtrim.toml model`, this
+commit, extracted osc_core, the other blocks schematic).
+
 | corner | noise current at n1 | tank | jitter estimate |
 |---|---|---|---|
-| tt | 10.6 pA/sqrt(Hz) | 1.17 pF | 319 ps rms |
+| tt | 10.6 pA/sqrt(Hz) | 1.16 pF | 323 ps rms |
+| ss_cold | 9.1 pA/sqrt(Hz) | 1.29 pF | 343 ps rms |
+| ff_hot | 12.4 pA/sqrt(Hz) | 1.04 pF | 301 ps rms |
 
 The stretch row jitter (50 ps) is missed by a factor of about six. The core's noise current is that of a
 few tens of microamps of conveyor current, while the tank holds only about 0.12 pC at 100 mV.
