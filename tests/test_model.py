@@ -14,7 +14,7 @@ if not (ROOT / "model" / "__init__.py").exists():
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import core, netlist  # noqa: E402
-from model.compare import read_codes  # noqa: E402
+from model.compare import bench_method, read_codes  # noqa: E402
 
 
 def graded(top=9.0e6, step=1.0078, c1=2.2e-12, c2=1.8e-12, r2=9e3):
@@ -216,6 +216,15 @@ def test_table_command_fails_on_a_garbled_file(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "not valid TOML" in done.stderr
+
+
+def test_bench_method_is_exact_where_the_admittance_is_linear_in_the_twin():
+    # with vmid ideal the twin enters the admittance at n1 linearly
+    params = model.ideal(2.2e-12, 1.8e-12, 7e3, 9e3)
+    exact = core.oscillation(params, 3)
+    solved = bench_method(params, 3, (48e-6, 67e-6))
+    assert solved[0] == pytest.approx(exact[0], rel=1e-6)
+    assert solved[1] == pytest.approx(exact[1], rel=1e-4)
 
 
 def test_core_bench_table_is_read_and_a_short_one_refused(tmp_path):

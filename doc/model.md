@@ -53,10 +53,11 @@ From the shell:
 
     signoff sim signoff/weirtrim.toml model --corner tt -j 2 --out build/signoff/model
     python3 -m model.table build/signoff/model/spec/model/tt/corner_tt.toml
-    python3 -m model.compare CORNERFILE codes.txt
+    python3 -m model.compare CORNERFILE codes.txt --twins 67.1 47.9
 
 `model.table` prints one line "code f_hz" a code. `model.compare` sets the model in the core bench's
-fixture and prints its error against the codes.txt that benches/core.sp writes at the same corner.
+fixture and prints its error against the codes.txt that benches/core.sp writes at the same corner,
+solved exactly or, with `--twins`, as the core bench solves it.
 
 ## The model bench
 
@@ -120,19 +121,20 @@ Strings and numbers at the top level (corner, netlist, vdd_v, temp_c) are kept a
 
 The model in the core bench's fixture against benches/core.sp, both on the extracted osc_core with the
 comparator and the amplitude loop from their schematics (runs `signoff sim signoff/weirtrim.toml trimstep`
-and `model` at each corner, this commit):
+and `model` at each corner, this commit). The core bench solves the loss from two twins of res_high_po
+(14 and 20 um long) and takes the admittance at n1 as linear in the twin, so `model.compare --twins`
+solves the model the same way with those two conductances, which an op of the two resistors gives
+(67.1 and 47.9 uS at tt, 62.7 and 44.8 uS at ss_cold, 73.7 and 52.6 uS at ff_hot).
 
-| corner | error at code 0 | error at code 32 | error at code 63 | range over 64 codes |
-|---|---|---|---|---|
-| tt | -0.03% | +0.02% | -0.02% | -0.03 to +0.02% |
-| ss_cold | +0.02% | +0.02% | -0.03% | -0.03 to +0.02% |
-| ff_hot | -0.35% | -0.01% | -0.01% | -0.35 to +0.03% |
+| corner | solved as the bench does: code 0, 32, 63 | range over 64 codes | exact solution: range over 64 codes |
+|---|---|---|---|
+| tt | +0.008%, +0.014%, +0.007% | -0.005 to +0.015% | -0.03 to +0.02% |
+| ss_cold | +0.019%, +0.019%, +0.005% | +0.005 to +0.023% | -0.03 to +0.02% |
+| ff_hot | +0.042%, +0.015%, -0.004% | -0.004 to +0.042% | -0.35 to +0.03% |
 
-The loss that the model needs lies within 1.3 uS of the core bench's at every code. The error at ff_hot's
-lowest codes is the core bench's own: it solves the loss from two twins of about 48 and 67 uS (res_high_po of
-20 and 14 um, nominal) and extrapolates linearly to the 135 uS that code 0 needs there. The model made
-to do the same, with those twins 10% either way, reads 0.40 to 0.53% above its exact answer at code 0 and
-less than 0.1% at codes 32 and 63.
+The loss that the model needs lies within 0.6 uS of the core bench's at every code when it is solved as
+the bench does. The exact solution departs only at ff_hot's lowest codes, where the bench extrapolates
+from its twins to the 135 uS that code 0 needs, so there the core bench itself reads up to 0.35% high.
 
 The comparator's first stage is a latch, and with its inputs equal the operating point can land on the
 latch's balanced, unstable point, where its input admittance is quite different. The next-stage bench
