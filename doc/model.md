@@ -16,8 +16,8 @@ With ideal conveyors the core obeys the characteristic polynomial
 and `model.characteristic_polynomial` returns its three coefficients. The model itself writes the core as a
 nodal matrix of the five nodes n1, n2, x1, x2 and vmid and the two X currents, because the real blocks
 add terms that the polynomial has no room for. Each conveyor is a three-port (Y, X and Z) described by the
-parameters below, each a complex figure on a frequency grid of 3 to 15 MHz, so the X phase and the Z
-phase at f0 come from the grid point nearest f0 by interpolation.
+parameters below, each a complex figure on a grid of 3 to 15 MHz in 1 MHz steps, so the X phase and the Z
+phase at f0 are interpolated linearly between the two grid points around f0.
 
 | parameter | meaning |
 |---|---|
@@ -63,8 +63,8 @@ solved exactly or, with `--twins`, as the core bench solves it.
 
 `python3 -m model.bench` is the command bench `model` of signoff/weirtrim.toml. At each corner it splits
 the osc_core of `$SIGNOFF_NETLIST` into U1, U2, the R1 ladder and the rest (C1, C2, R2 and the wires),
-simulates them in three ngspice runs (two at a time), writes the corner file corner_CORNER.toml in `$SIGNOFF_DIR`, reads it
-back, solves it and prints its figures. It exits non-zero when a simulation fails or a figure is missing.
+simulates them in four ngspice runs (two at a time), writes the corner file corner_CORNER.toml in
+`$SIGNOFF_DIR`, reads it back, solves it and prints its figures. It exits non-zero when a simulation fails or a figure is missing.
 A corner takes about 25 s.
 
 The extracted osc_core is flat, so its devices are given to a block by the hierarchical net names that
@@ -81,8 +81,8 @@ the blocks are the cells' own instances.
 | vmid | vmid_buf running, its output impedance |
 | noise | osc_core at code 32 in the core bench's fixture, .noise at n1 |
 
-Printed figures (f_mhz, code and f_code_mhz use vmid_buf's impedance and the loss returned to vmid;
-f_bench_mhz and loss_us use the core bench's fixture):
+Printed figures (f_mhz, code and f_code_mhz use vmid_buf's impedance, the loss returned to vmid and the
+comparator's two states in the mean; f_bench_mhz and loss_us use the core bench's fixture):
 
 | figure | meaning |
 |---|---|
@@ -91,9 +91,10 @@ f_bench_mhz and loss_us use the core bench's fixture):
 | max_step_pct, min_step_pct | largest and smallest step between adjacent codes |
 | f_bench_mhz, loss_us | code 32 in the core bench's fixture, and the loss it needs |
 | residual | residual of the oscillation condition at code 32 with no loss |
-| jitter_ps | period-jitter estimate from .noise at code 32 |
-| rx1_ohm, alpha1, xphase1_deg, gz1_us, cz1_ff | U1 near 8 MHz (the same with 2 for U2) |
+| jitter_ps, noise_pa, tank_pf | period-jitter estimate from .noise at code 32, the noise current at n1 and the tank |
+| rx1_ohm, alpha1, xphase1_deg, zphase1_deg, gz1_us, cz1_ff | U1 near 8 MHz (the same with 2 for U2) |
 | c1_pf, c2_pf, r2_kohm, r1_code32_kohm, zvmid_ohm | the passives and vmid |
+| cload0_n1_ff, cload1_n1_ff | capacitance of the next stages at n1 in each comparator state |
 
 ## Corner file
 
