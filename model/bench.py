@@ -388,7 +388,6 @@ def main():
 
     steps = 100 * (table[:-1] / table[1:] - 1)
     with open(folder / "table.txt", "w") as out:
-        out.write("code f_hz\n")
         out.writelines(f"{index} {value:.6f}\n" for index, value in enumerate(table))
     figures = {
         "f_mhz": table[32] / 1e6,

@@ -15,7 +15,6 @@ def main():
         table = frequencies(params)
     except ValueError as error:
         sys.exit(f"model.table: {error}")
-    print("code f_hz")
     for code, hertz in enumerate(table):
         print(f"{code} {hertz:.6f}")
 

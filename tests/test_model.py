@@ -203,10 +203,11 @@ def test_table_command(corner):
     done = subprocess.run([sys.executable, "-m", "model.table", str(corner)], cwd=ROOT,
                           capture_output=True, text=True, check=True)
     lines = done.stdout.splitlines()
-    assert lines[0] == "code f_hz"
-    assert len(lines) == 65
-    code, hertz = lines[1].split()
+    assert len(lines) == 64
+    code, hertz = lines[0].split()
     assert int(code) == 0 and float(hertz) == pytest.approx(9.0e6, rel=1e-6)
+    code, hertz = lines[63].split()
+    assert int(code) == 63 and float(hertz) == pytest.approx(9.0e6 / 1.0078 ** 63, rel=1e-6)
 
 
 def test_table_command_fails_on_a_garbled_file(tmp_path):

@@ -55,9 +55,9 @@ From the shell:
     python3 -m model.table build/signoff/model/spec/model/tt/corner_tt.toml
     python3 -m model.compare CORNERFILE codes.txt --twins 67.1 47.9
 
-`model.table` prints one line "code f_hz" a code. `model.compare` sets the model in the core bench's
-fixture and prints its error against the codes.txt that benches/core.sp writes at the same corner,
-solved exactly or, with `--twins`, as the core bench solves it.
+`model.table` prints one line "code f_hz" a code, and nothing else. `model.compare` sets the model in the
+core bench's fixture and prints its error against the codes.txt that benches/core.sp writes at the same
+corner, solved exactly or, with `--twins`, as the core bench solves it.
 
 ## The model bench
 
