@@ -167,8 +167,20 @@ commit, extracted osc_core, the other blocks schematic).
 The stretch row jitter (50 ps) is missed by a factor of about six. The core's noise current is that of a
 few tens of microamps of conveyor current, while the tank holds only about 0.12 pC at 100 mV.
 
+## Against the macro
+
+The clock bench at tt on this commit (`signoff sim signoff/weirtrim.toml clock --corner tt`, extracted
+core, other blocks schematic) gives code 32 at 7.74 to 7.79 MHz between 0.5 and 4.5 us, while its
+envelope decays and the clock stops at 4.5 us. The model of the macro gives 8.02 MHz at code 32, 3% higher.
+Until the amplitude loop holds a steady orbit the two cannot be compared on a settled clock, and the
+model_agree row (0.5%) is likely to be missed by the model as it stands.
+
 ## What the model leaves out
 
 The model is linear. The DC offsets of the conveyors (Vos, Ierr) and the loss device's square-law term
-do not enter the frequency, and the loss device is a conductance with no capacitance of its own. The
-amplitude does not enter the frequency either, so any pull of the swing on f is outside the model.
+do not enter the frequency. The loss device and its twin are conductances with no capacitance of their
+own, while the real pair, on at a gate near 1.3 V, adds its channel's capacitance (w = 1 um, l = 1.4 um
+each) to n1 and to x1. The next stages are measured as the core bench holds them, with the loss gate
+grounded, so the capacitive divider that couples half of n1 onto the gate loads n1 differently from the
+running macro, where the gate floats at 8 MHz behind the integrator's 500 kohm. The amplitude does not
+enter the frequency either, so any pull of the swing on f is outside the model.
