@@ -162,10 +162,14 @@ def ladder_deck():
               f"xb tb mb {select} 0 wt_ladder", f"vtb tb 0 dc {VCM} ac 0", f"vmb mb 0 dc {VCM} ac 1",
               f"xr tr mr {select} 0 wt_ladder", f"itr 0 tr 10u", f"vmr mr 0 dc {VCM}"]
     codes = " ".join(str(code) for code in range(CODES))
+    # drive one end at a time, since both copies share the sel lines
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"foreach code {codes}",
               "  alterparam code = $code", "  reset", "  op", f"  let r1 = (v(tr) - {VCM}) / 10u",
-              "  echo \"ladder_r1 $code $&r1\"", "  " + ac_line(),
-              "  wrdata ladder_$code i(vta) i(vma) i(vtb) i(vmb)", "  destroy all", "end", ".endc", ".end"]
+              "  echo \"ladder_r1 $code $&r1\"",
+              "  alter @vta[acmag] = 1", "  alter @vmb[acmag] = 0", "  " + ac_line(),
+              "  wrdata ladder_top_$code i(vta) i(vma)",
+              "  alter @vta[acmag] = 0", "  alter @vmb[acmag] = 1", "  " + ac_line(),
+              "  wrdata ladder_vmid_$code i(vtb) i(vmb)", "  destroy all", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -291,10 +295,10 @@ def measure_ladder(folder):
         r1[int(code)] = float(value)
     if not np.all(np.isfinite(r1)):
         raise BenchError("ladder: the DC resistance of some code is missing")
-    vectors = ["i(vta)", "i(vma)", "i(vtb)", "i(vmb)"]
     ladder = np.zeros((CODES, GRID_HZ.size, 3), complex)
     for code in range(CODES):
-        values = read_columns(folder / f"ladder_{code}", vectors, GRID_HZ.size)
+        values = read_columns(folder / f"ladder_top_{code}", ["i(vta)", "i(vma)"], GRID_HZ.size)
+        values.update(read_columns(folder / f"ladder_vmid_{code}", ["i(vtb)", "i(vmb)"], GRID_HZ.size))
         ladder[code, :, 0] = port_current(values, "vta")
         ladder[code, :, 1] = (values["i(vma)"] + values["i(vtb)"]) / 2
         ladder[code, :, 2] = port_current(values, "vmb")

@@ -129,9 +129,9 @@ solves the model the same way with those two conductances, which an op of the tw
 
 | corner | solved as the bench does: code 0, 32, 63 | range over 64 codes | exact solution: range over 64 codes |
 |---|---|---|---|
-| tt | +0.008%, +0.014%, +0.007% | -0.005 to +0.015% | -0.03 to +0.02% |
-| ss_cold | +0.019%, +0.019%, +0.005% | +0.005 to +0.023% | -0.03 to +0.02% |
-| ff_hot | +0.042%, +0.015%, -0.004% | -0.004 to +0.042% | -0.35 to +0.03% |
+| tt | +0.007%, +0.013%, +0.004% | -0.006 to +0.013% | -0.03 to +0.02% |
+| ss_cold | +0.019%, +0.018%, +0.002% | +0.002 to +0.022% | -0.03 to +0.02% |
+| ff_hot | +0.041%, +0.013%, -0.009% | -0.009 to +0.041% | -0.35 to +0.03% |
 
 The loss that the model needs lies within 0.6 uS of the core bench's at every code when it is solved as
 the bench does. The exact solution departs only at ff_hot's lowest codes, where the bench extrapolates
