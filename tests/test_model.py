@@ -1,4 +1,4 @@
-"""Oscillator model: core equations, corner files and the split of the core's netlist."""
+"""Oscillator model"""
 
 import subprocess
 import sys

@@ -34,9 +34,9 @@ on the extracted osc_core with the other blocks from their schematics, at 1.8 V 
 
 | corner | nominal code | nominal error | codes of the samples | trimmed error of the samples | within 1% | failures |
 |---|---|---|---|---|---|---|
-| tt | 32 | +0.20% | 17 to 45 | -0.40 to +0.40% | 100.0% | 0 |
+| tt | 32 | +0.20% | 17 to 45 | -0.41 to +0.40% | 100.0% | 0 |
 | ss_cold | 4 | -0.23% | 0 to 15 | -7.12 to +0.42% | 90.9% | 91, all at code 0 |
-| ff_hot | 63 | +2.03% | 49 to 63 | -0.39 to +13.18% | 43.0% | 570, all at code 63 |
+| ff_hot | 63 | +2.02% | 49 to 63 | -0.39 to +13.17% | 43.0% | 570, all at code 63 |
 
 The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At
 the trim point the nominal parts need codes from 4 (slow) to about 66 (fast, where code 63 still gives
