@@ -348,7 +348,8 @@ def summary(params):
     figures["r1_code32_kohm"] = params.r1[32] / 1e3
     figures["zvmid_ohm"] = abs(core.interpolate(grid, params.zvmid, f8))
     for state in (0, 1):
-        figures[f"cload{state}_n1_ff"] = core.interpolate(grid, params.load[state, :, 0, 0], f8).imag / (2 * np.pi * f8) * 1e15
+        admittance = core.interpolate(grid, params.load[state, :, 0, 0], f8)
+        figures[f"cload{state}_n1_ff"] = admittance.imag / (2 * np.pi * f8) * 1e15
     return figures
 
 
