@@ -308,3 +308,42 @@ def test_device_joining_two_blocks_is_refused():
     broken = EXTRACTED.replace("X5 n2 xu2_a vss", "X5 n2 xu2_a xu1_a")
     with pytest.raises(netlist.NetlistError, match="joins the blocks"):
         netlist.split(broken)
+
+
+# Trim-yield spreads
+
+sys.path.insert(0, str(ROOT / "tools"))
+import trim_yield  # noqa: E402
+
+
+def test_res_high_po_piece_known_answer():
+    head, body, head_sigma, body_sigma = trim_yield.piece(1.02)
+    assert head == pytest.approx(345.8312 / 1.1758, rel=1e-6)
+    assert body == pytest.approx(325.0 * 1.247 / 1.02, rel=1e-6)
+    assert head_sigma == pytest.approx(0.063 / np.sqrt(1.02), rel=1e-6)
+    assert body_sigma == pytest.approx(0.0206 / np.sqrt(1.02), rel=1e-6)
+
+
+def test_spread_draws_the_kit_sigma_of_r2():
+    spread = trim_yield.Spread()
+    rng = np.random.default_rng(3)
+    draws = [spread.draw(rng) for _ in range(4000)]
+    head, body, head_sigma, body_sigma = trim_yield.piece(1.02)
+    expected = np.hypot(head * head_sigma, body * body_sigma) / (head + body) / np.sqrt(13)
+    assert np.std([d["r2"] for d in draws]) == pytest.approx(expected, rel=0.05)
+    assert np.std([d["alpha1"] for d in draws]) == pytest.approx(0.059 / np.sqrt(2), rel=0.05)
+    # the fixed part dominates R1 at code 0, so its spread is largest there
+    assert np.std([d["r1"][0] for d in draws]) > np.std([d["r1"][63] for d in draws])
+
+
+@pytest.mark.parametrize("name", ["r1", "r2", "alpha1"])
+def test_drawn_factors_move_f_as_the_polynomial_does(name):
+    params = graded()
+    draw = {"r1": np.ones(64), "r2": 1.0, "alpha1": 1.0, "alpha2": 1.0, "c1": 1.0, "c2": 1.0}
+    draw[name] = draw[name] * 1.02
+    ratio = core.oscillation(trim_yield.apply(params, draw), 30)[0] / core.oscillation(params, 30)[0]
+    # omega^2 C1 C2 R2 = alpha1 / R1 + (alpha1 - alpha2) Gl, with Gl = (alpha2 C1 / C2 - 1) / R2
+    loss = (2.2 / 1.8 - 1) / params.r2
+    expected = {"r1": np.sqrt(1 / 1.02), "r2": np.sqrt(1 / 1.02),
+                "alpha1": np.sqrt(1.02 + 0.02 * loss * params.r1[30])}[name]
+    assert ratio == pytest.approx(expected, rel=1e-6)
