@@ -73,3 +73,12 @@ layout:
 
 clean:
 	rm -rf build run spec
+
+# trim logic: reset test and search bench in Icarus, against the model's table at typical
+.PHONY: logic flow
+logic:
+	signoff sim signoff/weirtrim.toml trimlogic -j 2 --out build/signoff/logic
+
+# trim logic through the stock OpenROAD flow, slack and violations
+flow:
+	flow/run_flow.sh
