@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Trim search logic in Icarus: the reset test, then the search bench against the model's table."""
+"""Trim logic benches in Icarus."""
 
 import argparse
 import os

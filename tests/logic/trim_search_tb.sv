@@ -232,7 +232,11 @@ module trim_search_tb;
         rst_n = 1'b1;
         repeat (4) @(negedge ref_clk);
 
-        // Both ends first, then the points between codes
+        // The production target
+        search(8.0e6, "8.00 MHz");
+        $display("trim_search_tb: 8.00 MHz gives code %0d at %.4f MHz", code, frequency[code] / 1.0e6);
+
+        // Both ends, then the points between codes
         search(frequency[0] * 1.05, "5% above code 0");
         search(frequency[0] * $sqrt(STEP), "half a step above code 0");
         search(frequency[63] / 1.05, "5% below code 63");
