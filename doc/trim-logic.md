@@ -133,3 +133,14 @@ extracted parasitics at both corners and prints the figures of the trimflow benc
 | violations | routing violations of the detailed router and antenna violations | 0 |
 
 The flow's own `make lvs` does not run on this installation and is not used.
+
+### Results
+
+The figures below come from `signoff sim signoff/weirtrim.toml trimflow` on the RTL of this commit, routed
+and extracted by the flow (die of 27862 um2).
+
+| figure | slow | fast | judged |
+|---|---|---|---|
+| setup slack | 75.52 ns | 78.44 ns | 75.52 ns |
+| hold slack | 0.850 ns | 0.092 ns | 0.092 ns |
+| violations | | | 0 |
