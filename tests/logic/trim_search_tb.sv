@@ -134,6 +134,11 @@ module trim_search_tb;
         end
     end
 
+    // The count must hold while the request is up
+    always @(dut.osc_count) begin
+        if (dut.request === 1'b1) fail($sformatf("count changed to %0d during the handshake", dut.osc_count));
+    end
+
     // Read the model's table
     task automatic read_table();
         string path;

@@ -105,7 +105,8 @@ A result within 3 counts of the nearest code's distance is accepted, which lets 
 way. Each window gains one count, loses one, or neither at its opening and at its closing edge, in the nine
 combinations in turn. The oscillator of the bench inserts or drops one clk edge just inside the window, as a
 synchroniser that resolves the other way would. Every handed-over count is checked against the table
-frequency times the window, with its edge changes, to within one count. The bench also checks done, busy,
+frequency times the window, with its edge changes, to within one count, and the count must not change
+while the request is up. The bench also checks done, busy,
 both flags, the number of windows (six or seven), and that both select bytes stay one-hot.
 
 ### Development table
