@@ -1,0 +1,52 @@
+"""Frequency table of the logic bench."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+import trimlogic  # noqa: E402
+
+
+def table_text(frequencies, header=False):
+    lines = ["code f_hz"] if header else []
+    lines += [f"{code} {hertz}" for code, hertz in enumerate(frequencies)]
+    return "\n".join(lines) + "\n"
+
+
+FALLING = [8.0e6 * 1.00775 ** (32 - code) for code in range(64)]
+
+
+@pytest.mark.parametrize("header", [False, True])
+def test_table_read_in_code_order(header):
+    table = trimlogic.parse_table(table_text(FALLING, header), "case")
+    assert len(table) == 64
+    assert table[0] == pytest.approx(10.236e6, rel=1e-3)
+    assert table[32] == 8.0e6
+    assert table[63] == pytest.approx(6.303e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    table_text(FALLING[:63]),
+    table_text(FALLING) + "64 6.2e6\n",
+    table_text(FALLING).replace("5 ", "5,", 1),
+    table_text(FALLING).replace("\n7 ", "\n8 ", 1),
+    table_text(FALLING[:10] + [-1.0] + FALLING[11:]),
+    table_text(FALLING).replace("\n20 ", "\n20 nan ", 1),
+])
+def test_garbled_table_refused(text):
+    with pytest.raises(trimlogic.LogicError):
+        trimlogic.parse_table(text, "case")
+
+
+def test_rising_table_refused():
+    with pytest.raises(trimlogic.LogicError, match="fall"):
+        trimlogic.parse_table(table_text(FALLING[::-1]), "case")
+
+
+def test_search_bench_without_table_fails(tmp_path):
+    with pytest.raises(trimlogic.LogicError):
+        trimlogic.simulate(trimlogic.SEARCH_BENCH, tmp_path, "trim_search", "failures",
+                           [f"+table={tmp_path / 'missing.txt'}"])

@@ -109,6 +109,9 @@ frequency times the window, with its edge changes, to within one count, and the 
 while the request is up. The bench also checks done, busy,
 both flags, the number of windows (six or seven), and that both select bytes stay one-hot.
 
+tests/logic/test_trimlogic.py (run by `make test`) checks that a garbled, short or rising table is refused
+and that the search bench fails without one.
+
 ### Development table
 
 Until the model is in the project, the bench can be shown working on a table of your own:
