@@ -78,3 +78,12 @@ clean:
 .PHONY: yield
 yield:
 	$(PYTHON) tools/trim_yield.py
+
+# trim logic: reset test and search bench in Icarus, against the model's table at typical
+.PHONY: logic flow
+logic:
+	signoff sim signoff/weirtrim.toml trimlogic -j 2 --out build/signoff/logic
+
+# trim logic through the stock OpenROAD flow, slack and violations
+flow:
+	flow/run_flow.sh
