@@ -296,7 +296,7 @@ def test_schematic_core_splits_by_instance():
     assert blocks["wt_u1"] == ["xu1 y x x z vdd vss nbias pbias ccii_n"]
     assert blocks["wt_u2"] == ["xu2 y x x z vdd vss nbias pbias ccii_p"]
     assert blocks["wt_ladder"][0].startswith("xr1 top vmid sel_hi0")
-    assert sum("cap_mim_m3_1" in line for line in blocks["wt_rest"]) == 20
+    assert sum("cap_mim_m3_1" in line for line in blocks["wt_rest"]) == 22
 
 
 def test_netlist_without_the_core_is_refused():
