@@ -24,7 +24,7 @@ xvmid vdd 0 en_int pre nbias pbias vmid vamp_buf n1 n2 vmid n1 n2 fvf0 fvf0 fvf1
 xcore n1 n2 x1 x2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd 0 nbias pbias osc_core
 vloop vdd vdd_loop 0
-xloop n1 x1 vmid vamp pre settle en_int vdd_loop 0 nbias pbias amp_loop
+xloop n1 x1 vmid vamp pre settle en_int vdd_loop 0 nbias pbias sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 amp_loop
 xcomp n1 n2 en_int pre vdd 0 nbias pbias clk comparator
 cclk clk 0 50f
 cwvamp vamp_buf 0 5f

@@ -38,7 +38,7 @@ xcomp x2 n1 vdd pre vdd 0 nbias pbias clk comparator
 cclk clk 0 50f
 vvamp vamp_src 0 0.69
 rvamp vamp_src vamp 10k
-xloop n1 x1 vmid vamp pre 0 0 vdd 0 nbias pbias amp_loop
+xloop n1 x1 vmid vamp pre 0 0 vdd 0 nbias pbias sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 amp_loop
 .ends core_probe
 
 vsup vdd 0 {vdd}

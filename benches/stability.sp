@@ -34,7 +34,7 @@ iz1 0 n1 dc 0 ac 0
 iz2 0 n2 dc 0 ac 0
 xcore n1 n2 cx1 cx2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd 0 nbias pbias osc_core
-xloop n1 cx1 vmid vamp pre 0 en_int vdd 0 nbias pbias amp_loop
+xloop n1 cx1 vmid vamp pre 0 en_int vdd 0 nbias pbias sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 amp_loop
 xcomp cx2 n1 en_int pre vdd 0 nbias pbias clk comparator
 cwvmid vmid 0 20f
 cclk clk 0 50f

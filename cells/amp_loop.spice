@@ -1,6 +1,6 @@
 * Amplitude loop
 
-.subckt amp_loop n1 x1 vmid vamp pre settle en_int vdd vss nbias pbias
+.subckt amp_loop n1 x1 vmid vamp pre settle en_int vdd vss nbias pbias sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 
 * control inverters
 xpreinvn pre_b pre vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -173,7 +173,23 @@ xtwin x1 gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=
 xgateoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica start level, on during pre
-xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA PTAT, so the start loss rises with temperature
+xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.85 uA PTAT, so the start loss rises with temperature
+* The loss that the extracted core needs still falls from code 0 to code 63, so each group of eight codes adds
+* its own slice to the replica's current, up to half of it at code 0.
+xprslice0 rslice0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.42 uA at code 0, 0.07 uA fewer each group
+xprsel0 rsrc_drain sel_hi0 rslice0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice1 rslice1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=2 ad=0.209 as=0.209 pd=2.02 ps=2.02
+xprsel1 rsrc_drain sel_hi1 rslice1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice2 rslice2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xprsel2 rsrc_drain sel_hi2 rslice2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice3 rslice3 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.139 as=0.139 pd=1.54 ps=1.54
+xprsel3 rsrc_drain sel_hi3 rslice3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice4 rslice4 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.33 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprsel4 rsrc_drain sel_hi4 rslice4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice5 rslice5 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprsel5 rsrc_drain sel_hi5 rslice5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice6 rslice6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprsel6 rsrc_drain sel_hi6 rslice6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswdrain replica_drain pre rsrc_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ nfet, since a pfet at 0.6 V turns off when slow and cold
 xprtop rsrc_top plow vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xswtop replica_top pre rsrc_top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

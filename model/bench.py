@@ -84,7 +84,7 @@ def load_lines(drive, state):
              f"cclk_{tag} clk_{tag} 0 50f",
              f"vvamp_{tag} vs_{tag} 0 0.69",
              f"rvamp_{tag} vs_{tag} vamp_{tag} 10k",
-             f"xloop_{tag} pn1_{tag} px1_{tag} cm vamp_{tag} pre 0 0 vdd 0 nb_{tag} pb_{tag} amp_loop"]
+             f"xloop_{tag} pn1_{tag} px1_{tag} cm vamp_{tag} pre 0 0 vdd 0 nb_{tag} pb_{tag} 0 0 0 0 0 0 0 0 amp_loop"]
     for port in ("n1", "x1", "x2"):
         lines.append(f"va{port}_{tag} p{port}_{tag} 0 dc {VCM} ac {1 if port == drive else 0}")
     return lines
@@ -193,7 +193,7 @@ def noise_deck(loss, frequency):
               "cclk clk 0 50f",
               "vvamp vs 0 0.69",
               "rvamp vs vamp 10k",
-              "xloop n1 x1 vmid vamp pre 0 0 vdd 0 nbias pbias amp_loop"]
+              "xloop n1 x1 vmid vamp pre 0 0 vdd 0 nbias pbias 0 0 0 0 0 0 0 0 amp_loop"]
     low, high = 0.98 * frequency, 1.02 * frequency
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"ac lin 3 {low:.8g} {high:.8g}", "wrdata transfer v(n1)",

@@ -41,7 +41,7 @@ spre preset n1 pre 0 swpre
 vprobe n1 n1_dut 0
 vidd vdd vdd_dut 0
 * The tank has no U1, so the twin's drain sits on vmid and carries nothing.
-xdut n1_dut vmid vmid vamp pre 0 en_int vdd_dut 0 nbias pbias amp_loop
+xdut n1_dut vmid vmid vamp pre 0 en_int vdd_dut 0 nbias pbias 0 0 0 0 1 0 0 0 amp_loop
 
 * envelope from the tank current in quadrature
 benv env_raw 0 v=sqrt((v(n1)-v(vmid))^2+({lt}/{ct+0.1p})*i(vlt)^2)

@@ -114,37 +114,8 @@ and that the search bench fails without one.
 
 ### Development table
 
-Until the model is in the project, the bench can be shown working on a table of your own:
+For work on the logic alone, the bench can run on a table of your own instead of the model's:
 
     python3 tools/trimlogic.py --table FILE
 
-FILE holds one line "code f_hz" for each of codes 0 to 63. This option is for development only. The
-configuration never passes it, so the logic_bench row is always judged on the model's table.
-
-## Flow
-
-flow/run_flow.sh runs the stock OpenROAD flow of $FLOW_HOME (platform sky130hd) on trim_search and
-trim_decode, with flow/config.mk and flow/constraint.sdc, on two cores, in build/flow. The flow repairs at
-two corners, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold margin of 0.1 ns. The
-constraints define ref_clk at 1 MHz and clk at 12.5 MHz, above the fastest clock of any corner, as
-asynchronous groups, and derate every delay by 5%. flow/report.tcl then reads the routed design with its
-extracted parasitics at both corners and prints the figures of the trimflow bench.
-
-| figure | meaning | limit |
-|---|---|---|
-| setup_slack_ns | worst setup slack over both corners | 0 or more |
-| hold_slack_ns | worst hold slack over both corners | 0 or more |
-| violations | routing violations of the detailed router and antenna violations | 0 |
-
-The flow's own `make lvs` does not run on this installation and is not used.
-
-### Results
-
-The figures below come from `signoff sim signoff/weirtrim.toml trimflow` on the RTL of this commit, routed
-and extracted by the flow (die of 27862 um2).
-
-| figure | slow | fast | judged |
-|---|---|---|---|
-| setup slack | 75.52 ns | 78.44 ns | 75.52 ns |
-| hold slack | 0.850 ns | 0.092 ns | 0.092 ns |
-| violations | | | 0 |
+FILE holds one line "code f_hz" for each of the 64 codes. Sign-off never passes this option.

@@ -192,3 +192,27 @@ loop's gain four times while the start error is pulled in. With the kept replica
 At tt every code runs from the fall of pre with its period within 1% of the final one. ff_hot needs a gate
 about 0.1 V above the start level, and a start on the growing side enters the large orbit before the loop
 can pull it back. Result: met at tt, missed at ss_cold for code 0 and at ff_hot.
+
+## Attempt 13
+
+On the extracted core the loss still falls from code 0 to code 63 (trimstep at tt, extracted: 35.5, 31.2
+and 22.3 uS at codes 0, 32 and 63; 73 to 33 uS at ff_hot; 17 to 21 uS at ss_cold), and the kept start level
+of attempt 12 let code 0 enter the large orbit and code 63 decay at tt (`signoff sim signoff/weirtrim.toml
+clock --corner tt`, extracted). Two changes were tried on that run:
+
+- A third Cc unit (0.6 pF). The loss became 11.5 to 16.9 uS at tt but -2.1 uS at ss_cold and code 0, where no
+  loss device can hold the core (trimstep, extracted), and every code decayed at tt with the start level
+  unchanged. Taken back.
+- Each group of eight codes adds its own slice to the replica's current through its sel_hi line, from
+  +0.42 uA at code 0 to none at code 63 on a base of 0.85 uA (kept). Clock bench, extracted, 6 us, amplitude
+  and frequency from 5.5 to 6 us:
+
+| corner | code 0 | code 32 | code 63 |
+|---|---|---|---|
+| tt | large orbit, 253 mV, 8.02 MHz | 52 mV, 8.01 MHz | decays to 14 mV |
+| ss_cold | 88 mV, 8.32 MHz | large orbit from 5.5 us | 158 mV, 4.98 MHz |
+| ff_hot | large orbit, 312 mV, 7.84 MHz | large orbit, 297 mV, 7.99 MHz | 163 mV, 7.99 MHz |
+
+Result: the slices move the start level the right way, and ss_cold code 0 and ff_hot code 63, the codes that
+the trim uses at those corners, now hold. At tt the spread over the codes needs about twice the slice, and
+at ss_cold code 32 the envelope creeps up until it enters the large orbit, so the row stays missed.
