@@ -289,3 +289,51 @@ Review of the revised plan
      - S
      - Class-A currents kept; vmid's margin bought with 100 uA more in its follower.
      - idd at codes 0, 32 and 63 at tt, whole run.
+
+Cases found while closing the start-up
+--------------------------------------
+
+These cases were found by runs of the macro while the amplitude loop's start was mended, not by a separate
+review. They change the architecture (a phase-lead capacitor in the core, a start level that follows the
+corner and the code, and a faster loop for the first microseconds), so they are kept here with the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 4 33 28
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - H1
+     - The loss the core needs rises with the square of the frequency through U1's X lag, 37 to 85 uS over
+       the codes at tt (trimstep, extracted), so no single start level holds every code.
+     - S
+     - Cc of 0.4 pF (two MIM units) from n1 to x2, across R2, whose R2 Cc cancels most of the lag.
+     - trimstep's loss at every code and corner, whole run.
+   * - H2
+     - A third Cc unit over-compensates: the loss needed at ss_cold and code 0 becomes -2.1 uS, which no loss
+       device can give.
+     - S
+     - Two units.
+     - trimstep at ss_cold, whole run.
+   * - H3
+     - With the loop crossing at 0.12 to 0.15 MHz and the plant at about 3.3e7 per second and volt of gate,
+       the loop pulls in a start error of only about 10 mV of gate before the envelope leaves the conveyors'
+       linear range, against the 60 mV that the plan allowed.
+     - S
+     - A triode replica on a PTAT current, a slice of current for each code group, and four times the loop's
+       gain for 2 us after pre. Still missed at ff_hot, which needs about 0.1 V more gate (open item
+       amp_loop_start).
+     - startup and clock at every corner, whole run; the document amp_loop, attempts 11 to 13.
+   * - H4
+     - pre ended 0.46 us after en, before the integrator's bias cell and the start level had settled.
+     - M
+     - 0.7 us from ready to the end of pre; the bias cell at 1 uA.
+     - startup at every corner, whole run.
+   * - H5
+     - The hold boost ran to the end of pre and left the detector reading no swing for the first microsecond.
+     - M
+     - The boost ends 0.15 us after the enable's settle output falls.
+     - startup at every corner, whole run.

@@ -105,6 +105,10 @@ failed is on the list of open items, signoff/pending.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (document Block benches at the crossings) |
 | `make variants` | the enable sequence on the whole macro with a slow supply ramp and a short low pulse on en |
 | `python3 tools/fit_r1_ladder.py` | fits R1 at every code on the extracted core and writes tools/r1_targets.csv |
+| `make yield` | the Monte Carlo trim-yield record from the model (document Trim yield) |
+| `make logic` | the trim logic's reset test and search bench in Icarus, against the model's table at tt |
+| `make flow` | the trim logic through the stock OpenROAD flow (sky130hd), with its slack and violations |
+| `python3 tools/datasheet_plots.py` | draws the datasheet's curves from the folders of a whole run |
 
 ## Ports
 
@@ -126,7 +130,10 @@ The trim code runs from 0 (highest frequency, least R1) to 63 (lowest frequency)
 | cells/ | one subcircuit a block; r1_ladder.spice is typed out by tools/gen_r1_ladder.py from tools/r1_targets.csv |
 | layout/ | the klayout.db script that draws osc_core, and its device primitives |
 | benches/ | the sign-off benches, one deck a bench, and their fixtures; benches/blocks/ holds block benches |
+| model/ | the Python model of the core and its command bench (document Oscillator model) |
+| rtl/ | the trim logic in SystemVerilog: trim_search and trim_decode (document Trim logic) |
+| flow/ | the script and settings that run the stock OpenROAD flow on the trim logic |
 | signoff/ | the configurations, the locked limits and the list of open items |
-| tools/ | measurement code, the trim search on transistors, the ladder fit, netlist generators and `ngrun` |
-| tests/ | tests of the measurement and search code, their synthetic cases, the mutants and the planted faults |
-| doc/ | the design review table, layout, crossings, headroom, design failures and attempts |
+| tools/ | measurement code, the trim bench, the ladder fit, netlist generators, the yield record, the datasheet's plots and `ngrun` |
+| tests/ | tests of the measurement, trim, model and logic code, their synthetic cases, the mutants and the planted faults |
+| doc/ | the datasheet, the production procedure, the design review table, layout, crossings, headroom, design failures and attempts |
