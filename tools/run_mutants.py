@@ -12,29 +12,42 @@ WORK = ROOT / "build" / "mutants"
 
 
 def trial(patch):
-    """'caught' or 'survived' for one mutant; an error where it cannot be tried."""
-    copy = WORK / patch.stem
+    """'caught' or 'survived' for one mutant, or for none; an error where it cannot be tried."""
+    name = patch.stem if patch else "unchanged"
+    copy = WORK / name
     shutil.rmtree(copy, ignore_errors=True)
     copy.mkdir(parents=True)
-    for folder in ("tools", "tests"):
+
+    # Copy the model, the RTL and the cells too, which the trim and model tests read.
+    for folder in ("tools", "tests", "model", "rtl", "cells"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("mutants", "__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy,
-                             capture_output=True, text=True)
-    if applied.returncode:
-        raise RuntimeError(f"{patch.name} does not apply: {applied.stdout.strip()} {applied.stderr.strip()}")
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy,
+                                 capture_output=True, text=True)
+        if applied.returncode:
+            raise RuntimeError(f"{patch.name} does not apply: {applied.stdout.strip()} {applied.stderr.strip()}")
     tests = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests"],
                            cwd=copy, capture_output=True, text=True)
     if tests.returncode == 0:
         return "survived"
     if tests.returncode == 1:
         return "caught"
-    raise RuntimeError(f"{patch.name}: pytest stopped with exit code {tests.returncode}\n{tests.stdout[-2000:]}")
+    raise RuntimeError(f"{name}: pytest stopped with exit code {tests.returncode}\n{tests.stdout[-2000:]}")
 
 
 def main():
     patches = sorted(MUTANTS.glob("*.patch"))
     if not patches:
         sys.exit("run_mutants: no mutants in tests/mutants")
+
+    # Check that the copy passes unchanged, or every mutant would read as caught
+    try:
+        if trial(None) != "survived":
+            sys.exit("run_mutants: the tests fail on an unchanged copy, so no mutant can be judged")
+    except RuntimeError as error:
+        sys.exit(f"run_mutants: {error}")
+    print("run_mutants: unchanged copy passes", flush=True)
+
     results = {}
     for patch in patches:
         try:
