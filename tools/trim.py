@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, corner_vdd, frequency, read_wrdata, whole_periods
+from measure import MeasureError, corner_vdd, crossings, frequency, read_wrdata, whole_periods
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -203,10 +203,14 @@ def settled_frequency(time, clock, level, stop):
         early = frequency(time, clock, level, start, middle)
         late = frequency(time, clock, level, middle, stop)
     except MeasureError as error:
-        raise NoClock(str(error)) from None
+        rises = crossings(time, clock, level)
+        last_edge = f"the last rising edge is at {1e6 * rises[-1]:.2f} us" if len(rises) else "the clock never rises"
+        raise NoClock(f"{error}; {last_edge}") from None
     if abs(early / late - 1) > DRIFT:
         raise NoClock(f"the clock drifts by {100 * (late / early - 1):+.3f}% between the halves of the last "
                       f"{WINDOW_US:g} us")
+    progress(f"{periods} whole periods, the halves of the last {WINDOW_US:g} us differ by "
+             f"{100 * (late / early - 1):+.3f}%")
     return periods / (last - first)
 
 
