@@ -12,7 +12,7 @@ import numpy as np
 from . import core
 from .core import CODES, Conveyor, Params
 from .corner import read_corner, write_corner
-from .netlist import PORTS, NetlistError, split
+from .netlist import PORTS, NetlistError, device, split, with_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID_HZ = np.arange(3e6, 15.5e6, 1e6)
@@ -22,6 +22,10 @@ R2_LOAD = 9e3
 LATCH_HIGH = 0.87
 LATCH_LOW = 0.355
 AMPLITUDE = 0.1
+GATE_SWEEP = (0.6, 1.8, 0.005)
+LOSS_PROBE_V = 0.002
+COMPARATOR_OFFSET = 0.03
+GATE_PASSES = 2
 BOLTZMANN = 1.380649e-23
 
 
@@ -153,6 +157,62 @@ def load_deck():
     return "\n".join(lines) + "\n", vectors
 
 
+def running_deck(state, gate):
+    """The macro's blocks around the core as they run, on n1, n2, x1, x2 and vmid.
+
+    The four core nodes are held at vmid's level through 10 H and driven through 1 F. vmid is left to
+    vmid_buf at DC and driven through 1 F, so its own output impedance is part of the measured admittance.
+    The loss gate is held at its running level through 10 H, since with the nodes still the detector sees
+    no swing and the integrator would rail. In this deck the operating point falls back on gmin stepping,
+    which drops nodesets, so x2 is also held a little above or below n1 to set the latch.
+    """
+    high, low = (LATCH_HIGH, LATCH_LOW) if state == 0 else (LATCH_LOW, LATCH_HIGH)
+    offset = COMPARATOR_OFFSET if state == 0 else -COMPARATOR_OFFSET
+    lines = header(f"weirtrim model: running blocks around the core, comparator state {state}")
+    lines += [f".nodeset v(xcomp.left)={low} v(xcomp.right)={high}",
+              "iref bref 0 10u",
+              "xpref bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+              "xpout ibias bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+              "ven en_int 0 {vdd}",
+              "vsettle settle 0 {vdd}",
+              "xbias ibias en_int vdd 0 nbias pbias bias",
+              "xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf",
+              "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias gate wt_loop",
+              "xcomp x2 n1 en_int pre vdd 0 nbias pbias clk comparator",
+              "cclk clk 0 50f",
+              "cwvmid vmid 0 20f",
+              "cwnbias nbias 0 10f",
+              "cwpbias pbias 0 10f",
+              f"vgate gate_dc 0 {gate:.6f}",
+              "lgate gate_dc gate 10"]
+    for port in core.NODES:
+        if port == "x2":
+            lines += [f"voffset offset vmid {offset}", "lx2 x2 offset 10"]
+        elif port != "vmid":
+            lines.append(f"l{port} {port} vmid 10")
+        lines += [f"c{port} {port} a{port} 1", f"va{port} a{port} 0 dc 0 ac 0"]
+    vectors = [f"i(va{port})" for port in core.NODES]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "print v(vmid) v(vamp) v(xcomp.left) v(xcomp.right) v(xloop.bn) v(nbias)"]
+    for drive in core.NODES:
+        lines += [f"alter @va{drive}[acmag] = 1", ac_line(), f"wrdata running{state}_{drive} " + " ".join(vectors),
+                  f"alter @va{drive}[acmag] = 0", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def gate_deck(model, parameters):
+    """One loss device with its drain a few millivolts above vmid's level, its gate swept."""
+    lines = header("weirtrim model: loss device conductance against its gate")
+    lines += [f"xdev drain gate cm 0 {model} " + " ".join(parameters),
+              f"vdrain drain cm {LOSS_PROBE_V}",
+              "vgate gate 0 1.2"]
+    low, high, step = GATE_SWEEP
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vgate {low} {high} {step}",
+              "wrdata gate i(vdrain)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def ladder_deck():
     lines = header("weirtrim model: R1 ladder admittance at every code",
                    [f'.include "{ROOT}/benches/sel_static.inc"'])
@@ -273,8 +333,48 @@ def measure_blocks(folder):
     return conveyors, load, rest, values["v(mvmid)"]
 
 
+def measure_running(folder, state, gate):
+    text, vectors = running_deck(state, gate)
+    log = run(folder, f"running{state}", text)
+    found = {side: re.search(rf"v\(xcomp\.{side}\) = (\S+)", log) for side in ("left", "right")}
+    vmid = re.search(r"^v\(vmid\) = (\S+)", log, re.M)
+    if not all(found.values()) or not vmid:
+        raise BenchError(f"running{state}: the operating point was not printed")
+    split = float(found["right"][1]) - float(found["left"][1])
+    if split * (1 if state == 0 else -1) < 0.1:
+        raise BenchError(f"running{state}: the comparator did not latch ({split:+.3f} V)")
+    matrix = np.zeros((GRID_HZ.size, 5, 5), complex)
+    for column, drive in enumerate(core.NODES):
+        values = read_columns(folder / f"running{state}_{drive}", vectors, GRID_HZ.size)
+        for row, port in enumerate(core.NODES):
+            matrix[:, row, column] = port_current(values, f"va{port}")
+    return matrix, float(vmid[1])
+
+
+def measure_gate(folder, netlist):
+    """Loss device conductance (S) against its gate voltage, from a DC sweep."""
+    _, model, parameters = device(netlist, "amp_loop", "xloss")
+    run(folder, "gate", gate_deck(model, parameters))
+    try:
+        data = np.loadtxt(folder / "gate", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"gate: {error}") from None
+    low, high, step = GATE_SWEEP
+    if data.shape != (round((high - low) / step) + 1, 2) or not np.all(np.isfinite(data)):
+        raise BenchError(f"gate: {data.shape} values")
+    return data[:, 0], -data[:, 1] / LOSS_PROBE_V
+
+
+def gate_for(loss, gates, conductances):
+    """Gate voltage at which the loss device has a conductance, within the swept range."""
+    if not conductances[0] < loss < conductances[-1]:
+        raise BenchError(f"gate: a loss of {loss * 1e6:.1f} uS lies outside the swept gate range")
+    return float(np.interp(loss, conductances, gates))
+
+
 def passives(rest):
-    """C to ground, coupling C and R2 of the core's own passives, from their admittance near 8 MHz."""
+    """C to ground, coupling C, R2 and Cc of the core's own passives, from their admittance near 8 MHz.
+    All of the capacitance between n1 and x2 is taken as Cc, since its wiring cannot be told apart."""
     index = int(np.argmin(abs(GRID_HZ - 8e6)))
     omega = 2 * np.pi * GRID_HZ[index]
     matrix = rest[index]
@@ -285,7 +385,10 @@ def passives(rest):
             if a != b:
                 coupling[a, b] = -matrix[a, b].imag / omega
     c_ground = matrix.sum(axis=1).imag / omega
-    return c_ground, np.triu(coupling, 1), r2
+    coupling = np.triu(coupling, 1)
+    cc = coupling[core.N1, core.X2]
+    coupling[core.N1, core.X2] = 0.0
+    return c_ground, coupling, r2, cc
 
 
 def measure_ladder(folder):
@@ -345,11 +448,15 @@ def summary(params):
     figures["c1_pf"] = params.c_ground[core.N1] * 1e12
     figures["c2_pf"] = params.c_ground[core.N2] * 1e12
     figures["r2_kohm"] = params.r2 / 1e3
+    figures["cc_pf"] = params.cc * 1e12
     figures["r1_code32_kohm"] = params.r1[32] / 1e3
     figures["zvmid_ohm"] = abs(core.interpolate(grid, params.zvmid, f8))
     for state in (0, 1):
         admittance = core.interpolate(grid, params.load[state, :, 0, 0], f8)
         figures[f"cload{state}_n1_ff"] = admittance.imag / (2 * np.pi * f8) * 1e15
+    for state in (0, 1):
+        admittance = core.interpolate(grid, params.running[state, :, core.N1, core.N1], f8)
+        figures[f"crun{state}_n1_ff"] = admittance.imag / (2 * np.pi * f8) * 1e15
     return figures
 
 
@@ -360,22 +467,41 @@ def main():
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         blocks, kind = split(netlist)
-        (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks)
+        loop = with_ports(netlist, "amp_loop", ["gate"], "wt_loop")
+        (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks + "\n" + loop)
         print(f"model.bench: {kind} osc_core split into its conveyors, ladder and passives", flush=True)
 
-        # simulate the blocks and the ladder, one ngspice each
+        # simulate the blocks, the ladder and the loss device, one ngspice each
         with ThreadPoolExecutor(max_workers=2) as pool:
             blocks_job = pool.submit(measure_blocks, folder)
             ladder_job = pool.submit(measure_ladder, folder)
+            gate_job = pool.submit(measure_gate, folder, netlist)
             conveyors, load, rest, zvmid = blocks_job.result()
             r1, ladder = ladder_job.result()
+            gates, conductances = gate_job.result()
         print("model.bench: block benches done", flush=True)
 
-        c_ground, coupling, r2 = passives(rest)
+        c_ground, coupling, r2, cc = passives(rest)
+        info = {"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]), "temp_c": temperature}
         params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
-                        zvmid, loss_to_vmid=True, amplitude=AMPLITUDE,
-                        info={"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]),
-                         "temp_c": temperature})
+                        zvmid, cc=cc, loss_to_vmid=True, amplitude=AMPLITUDE, info=info)
+
+        # set the loss gate where code 32 needs it, first from the core bench's next stages and vmid_buf
+        gate = gate_for(core.oscillation(params, 32)[1], gates, conductances)
+        for attempt in range(GATE_PASSES):
+            print(f"model.bench: loss gate held at {gate:.4f} V for the running blocks", flush=True)
+
+            # simulate the running blocks with the comparator latched each way
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                jobs = [pool.submit(measure_running, folder, state, gate) for state in (0, 1)]
+                (running0, vmid), (running1, _) = (job.result() for job in jobs)
+            params.running = np.stack([running0, running1])
+            held = float(np.interp(gate, gates, conductances))
+            params.info.update(gate_v=gate, vmid_v=vmid, gate_loss_s=held)
+
+            # move the gate to the loss that the running blocks leave code 32 needing
+            if attempt < GATE_PASSES - 1:
+                gate = gate_for(held + core.oscillation(params, 32)[1], gates, conductances)
 
         # write the corner file and read it back
         path = folder / f"corner_{corner}.toml"
@@ -405,13 +531,15 @@ def main():
         "f_bench_mhz": bench_f32 / 1e6,
         "loss_us": bench_loss * 1e6,
         "residual": core.residual(params, 32),
+        "gate_v": params.info["gate_v"],
+        "loss_run_us": (params.info["gate_loss_s"] + core.oscillation(params, 32)[1]) * 1e6,
         "jitter_ps": sigma * 1e12,
         "noise_pa": current * 1e12,
         "tank_pf": tank * 1e12,
         **summary(params),
     }
-    print("# model figures: f at code 32 with vmid_buf, f_bench with the core bench's fixture; "
-          "jitter_ps is an estimate from .noise")
+    print("# model figures: f at code 32 with the running blocks around the core, f_bench with the core bench's "
+          "fixture; jitter_ps is an estimate from .noise")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

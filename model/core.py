@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 CODES = 64
 NODES = ("n1", "n2", "x1", "x2", "vmid")
 N1, N2, X1, X2, VMID = range(5)
+IDEAL_SOURCE = 1e9
 
 # Conveyor parameters, each a complex value on the frequency grid
 CONVEYOR_KEYS = ("yy", "yyx", "yyz", "beta", "betaz", "zx", "alpha", "yzd", "yz")
@@ -68,8 +69,10 @@ class Params:
     r2: float                       # R2 from x2 to n1 (ohm)
     r1: np.ndarray                  # ladder DC resistance at every code (ohm)
     ladder: np.ndarray              # ladder admittances y_top, y_through, y_vmid: codes x grid x 3
-    load: np.ndarray                # next stages on n1, x1, x2, comparator in either state: 2 x grid x 3 x 3 (S)
+    load: np.ndarray                # next stages on n1, x1, x2 as the core bench holds them: 2 x grid x 3 x 3 (S)
     zvmid: np.ndarray               # vmid's impedance on the grid (ohm)
+    cc: float = 0.0                 # phase-lead capacitor Cc across R2 (F)
+    running: np.ndarray = None      # running macro around the core on its five nodes: 2 x grid x 5 x 5 (S)
     loss_to_vmid: bool = True       # the loss device returns to vmid; the core bench takes it to ground
     comparator_state: int = -1      # 0 or 1 for one latched state of the comparator, -1 for their mean
     amplitude: float = 0.1          # peak at n1 held by the amplitude loop (V)
@@ -81,8 +84,9 @@ def interpolate(grid, values, frequency):
     return np.interp(frequency, grid, values.real) + 1j * np.interp(frequency, grid, values.imag)
 
 
-def ideal(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0):
-    """Ideal conveyors, two grounded capacitors, R2, and R1 at every code (a number or 64 values)."""
+def ideal(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0, cc=0.0):
+    """Ideal conveyors, two grounded capacitors, R2 with Cc across it, and R1 at every code (a number or
+    64 values), vmid an ideal source."""
     grid = np.array([1.0, 1e12])
     r1 = np.broadcast_to(np.asarray(r1, float), (CODES,)).copy()
     ladder = np.zeros((CODES, grid.size, 3), complex)
@@ -90,14 +94,20 @@ def ideal(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0):
     ladder[:, :, 1] = (1 / r1)[:, None]
     ladder[:, :, 2] = (1 / r1)[:, None]
     c_ground = np.array([c1, c2, 0.0, 0.0, 0.0])
+    running = np.zeros((2, grid.size, 5, 5), complex)
+    running[:, :, VMID, VMID] = IDEAL_SOURCE
     return Params(grid, Conveyor.ideal(-1, grid.size, alpha1), Conveyor.ideal(+1, grid.size, alpha2),
                   c_ground, np.zeros((5, 5)), float(r2), r1, ladder, np.zeros((2, grid.size, 3, 3), complex),
-                  np.zeros(grid.size, complex))
+                  np.zeros(grid.size, complex), cc=float(cc), running=running)
 
 
-def characteristic_polynomial(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0, gl=0.0, gx=0.0):
-    """Coefficients of s^2, s and 1 for ideal conveyors with the loss Gl on n1 and its twin Gx on x1."""
-    return np.array([c1 * c2 * r2, c2 * (1 + r2 * gl) - alpha2 * c1, alpha1 / r1 + alpha1 * gx - alpha2 * gl])
+def characteristic_polynomial(c1, c2, r1, r2, alpha1=1.0, alpha2=1.0, gl=0.0, gx=0.0, cc=0.0):
+    """Coefficients of s^2, s and 1 for ideal conveyors with the loss Gl on n1, its twin Gx on x1 and Cc
+    across R2."""
+    constant = alpha1 / r1 + alpha1 * gx - alpha2 * gl
+    return np.array([r2 * (c1 * c2 + cc * (c2 - alpha2 * c1)),
+                     c2 * (1 + r2 * gl) - alpha2 * c1 + r2 * cc * constant,
+                     constant])
 
 
 def system(params, code, frequency, loss, twin):
@@ -115,14 +125,14 @@ def system(params, code, frequency, loss, twin):
         matrix[:, a, b] -= y
         matrix[:, b, a] -= y
 
-    # stamp the capacitors and R2
+    # stamp the capacitors, R2 and Cc
     for node in range(5):
         admittance(node, None, 1j * omega * params.c_ground[node])
     for a in range(5):
         for b in range(a + 1, 5):
             if params.coupling[a, b]:
                 admittance(a, b, 1j * omega * params.coupling[a, b])
-    admittance(X2, N1, 1 / params.r2)
+    admittance(X2, N1, 1 / params.r2 + 1j * omega * params.cc)
 
     # stamp the R1 ladder from x1 to vmid
     y_top, y_through, y_vmid = (interpolate(grid, params.ladder[code, :, k], frequency) for k in range(3))
@@ -135,18 +145,18 @@ def system(params, code, frequency, loss, twin):
     admittance(N1, VMID if params.loss_to_vmid else None, loss)
     admittance(X1, VMID, twin)
 
-    # stamp vmid's own impedance, an ideal source where it is zero
-    zvmid = interpolate(grid, params.zvmid, frequency)
-    admittance(VMID, None, np.where(abs(zvmid) > 0, 1 / np.where(abs(zvmid) > 0, zvmid, 1), 1e9))
-
-    # stamp the next stages on n1, x1 and x2
+    # stamp the blocks around the core
     # The comparator's first stage latches one way or the other, and its input admittance differs between
     # the two. While the clock runs it spends half of each period in each, so the mean is taken.
-    load = params.load.mean(axis=0) if params.comparator_state < 0 else params.load[params.comparator_state]
-    ports = (N1, X1, X2)
-    for i, a in enumerate(ports):
-        for j, b in enumerate(ports):
-            matrix[:, a, b] += interpolate(grid, load[:, i, j], frequency)
+    def state(load):
+        return load.mean(axis=0) if params.comparator_state < 0 else load[params.comparator_state]
+
+    if params.running is None:
+        zvmid = interpolate(grid, params.zvmid, frequency)
+        admittance(VMID, None, np.where(abs(zvmid) > 0, 1 / np.where(abs(zvmid) > 0, zvmid, 1), IDEAL_SOURCE))
+        stamp_ports(matrix, grid, frequency, state(params.load), (N1, X1, X2))
+    else:
+        stamp_ports(matrix, grid, frequency, state(params.running), range(5))
 
     # stamp U1 (n1 to x1, into n2) and U2 (n2 to x2, into n2)
     for branch, conveyor, (y, x, z) in ((5, params.u1, (N1, X1, N2)), (6, params.u2, (N2, X2, N2))):
@@ -163,6 +173,13 @@ def system(params, code, frequency, loss, twin):
         matrix[:, branch, z] -= p["betaz"]
         matrix[:, branch, branch] += p["zx"]
     return matrix
+
+
+def stamp_ports(matrix, grid, frequency, load, ports):
+    """Add a multiport admittance (grid x ports x ports) between the given nodes."""
+    for i, a in enumerate(ports):
+        for j, b in enumerate(ports):
+            matrix[:, a, b] += interpolate(grid, load[:, i, j], frequency)
 
 
 def determinant(params, code, frequency, loss, twin):
@@ -274,7 +291,8 @@ def period_jitter(params, noise_density, code=32):
 
 
 def bench_fixture(params, zvmid_ohm=20.0):
-    """The core as the core bench holds it: vmid from a 20 ohm source, the loss taken to ground, and the
-    comparator latched with clk low (state 0), where the bench's operating point leaves it."""
-    return replace(params, zvmid=np.full(params.grid_hz.size, zvmid_ohm, complex), loss_to_vmid=False,
-                   comparator_state=0)
+    """The core as the core bench holds it: vmid from a 20 ohm source, the loss taken to ground, the
+    amplitude loop off with its loss gate grounded, and the comparator latched with clk low (state 0),
+    where the bench's operating point leaves it."""
+    return replace(params, zvmid=np.full(params.grid_hz.size, zvmid_ohm, complex), running=None,
+                   loss_to_vmid=False, comparator_state=0)

@@ -9,7 +9,7 @@ import numpy as np
 from .core import CODES, CONVEYOR_KEYS, Conveyor, Params
 
 FORMAT = "weirtrim-model-corner"
-VERSION = 1
+VERSION = 2
 
 
 def _pairs(name, values):
@@ -31,13 +31,16 @@ def _text(value):
 
 def write_corner(path, params):
     """Write params as a corner file (TOML)."""
+    if params.running is None:
+        raise ValueError("a corner file needs the running blocks around the core")
     info = {key: value for key, value in params.info.items() if isinstance(value, (str, int, float))}
     top = {"format": FORMAT, "version": VERSION, **info,
            "amplitude_v": params.amplitude, "loss_to_vmid": params.loss_to_vmid, "grid_hz": params.grid_hz}
     tables = {
         "core": {"c_ground_f": params.c_ground, "coupling_f": params.coupling, "r2_ohm": params.r2,
-                 **_pairs("zvmid_ohm", params.zvmid)},
+                 "cc_f": params.cc, **_pairs("zvmid_ohm", params.zvmid)},
         "load": _pairs("y", params.load),
+        "running": _pairs("y", params.running),
     }
     for name, conveyor in (("u1", params.u1), ("u2", params.u2)):
         table = {"sign": conveyor.sign}
@@ -133,6 +136,9 @@ def read_corner(path):
     r2 = reader.number(core, "r2_ohm", "core.")
     if r2 <= 0:
         reader.fail("core.r2_ohm must be positive")
+    cc = reader.number(core, "cc_f", "core.")
+    if cc < 0:
+        reader.fail("core.cc_f must not be negative")
     zvmid = reader.complex(core, "zvmid_ohm", (points,), "core.")
 
     # read the conveyors
@@ -146,6 +152,7 @@ def read_corner(path):
 
     # read the next stages and the ladder
     load = reader.complex(reader.table("load"), "y", (2, points, 3, 3), "load.")
+    running = reader.complex(reader.table("running"), "y", (2, points, 5, 5), "running.")
     ladder_table = reader.table("ladder")
     r1 = reader.array(ladder_table, "r1_ohm", (CODES,), "ladder.")
     if np.any(r1 <= 0):
@@ -153,10 +160,11 @@ def read_corner(path):
     ladder = np.stack([reader.complex(ladder_table, key, (CODES, points), "ladder.")
                        for key in ("y_top", "y_through", "y_vmid")], axis=-1)
 
-    known = {"format", "version", "amplitude_v", "loss_to_vmid", "grid_hz", "core", "load", "u1", "u2", "ladder"}
+    known = {"format", "version", "amplitude_v", "loss_to_vmid", "grid_hz", "core", "load", "running", "u1", "u2",
+             "ladder"}
     info = {key: value for key, value in data.items() if key not in known}
     for key, value in info.items():
         if not isinstance(value, (str, int, float)):
             reader.fail(f"unknown entry {key}")
-    return Params(grid, conveyors[0], conveyors[1], c_ground, coupling, r2, r1, ladder, load, zvmid,
-                  loss_to_vmid=loss_to_vmid, amplitude=amplitude, info=info)
+    return Params(grid, conveyors[0], conveyors[1], c_ground, coupling, r2, r1, ladder, load, zvmid, cc=cc,
+                  running=running, loss_to_vmid=loss_to_vmid, amplitude=amplitude, info=info)

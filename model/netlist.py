@@ -150,3 +150,25 @@ def split(text):
     for block, lines in blocks.items():
         text += [f".subckt wt_{block} " + " ".join(PORTS[block])] + lines + [f".ends wt_{block}", ""]
     return "\n".join(text), ("schematic" if schematic else "extracted")
+
+
+def with_ports(text, cell, nets, name):
+    """A copy of one subcircuit, renamed, with some of its inner nets brought out as extra ports."""
+    cells = subckts(text)
+    if cell not in cells:
+        raise NetlistError(f"the netlist holds no {cell}")
+    ports, body = cells[cell]
+    for net in nets:
+        if net in ports or not any(net in line.split() for line in body):
+            raise NetlistError(f"{cell} has no inner net {net}")
+    return "\n".join([f".subckt {name} " + " ".join(ports + list(nets))] + body + [f".ends {name}", ""])
+
+
+def device(text, cell, instance):
+    """(nets, model, parameters) of one instance inside a subcircuit."""
+    cells = subckts(text)
+    for line in cells.get(cell, ([], []))[1]:
+        if line.split()[0].lower() == instance:
+            _, nets, model, parameters = element(line)
+            return nets, model, parameters
+    raise NetlistError(f"{cell} holds no {instance}")

@@ -58,6 +58,37 @@ def test_nodal_solution_follows_the_characteristic_polynomial(alpha1, alpha2):
     assert hertz == pytest.approx(np.sqrt(c / a) / (2 * np.pi), rel=1e-7)
 
 
+@pytest.mark.parametrize("alpha1, alpha2", [(1.0, 1.0), (0.98, 1.02)])
+def test_nodal_solution_with_cc_follows_the_characteristic_polynomial(alpha1, alpha2):
+    c1, c2, r1, r2, cc = 2.2e-12, 1.8e-12, 7e3, 9e3, 0.4e-12
+    hertz, loss = core.oscillation(core.ideal(c1, c2, r1, r2, alpha1, alpha2, cc), 5)
+    a, b, c = core.characteristic_polynomial(c1, c2, r1, r2, alpha1, alpha2, loss, loss, cc)
+    assert abs(b) < 1e-9 * c2
+    assert hertz == pytest.approx(np.sqrt(c / a) / (2 * np.pi), rel=1e-7)
+    # the s term vanishes where (C2 R2 + R2 Cc (alpha1 - alpha2)) Gl = alpha2 C1 - C2 - R2 Cc alpha1 / R1
+    expected_loss = (alpha2 * c1 - c2 - r2 * cc * alpha1 / r1) / (r2 * (c2 + cc * (alpha1 - alpha2)))
+    assert loss == pytest.approx(expected_loss, rel=1e-6)
+
+
+def test_cc_raises_f_and_lowers_the_loss_when_c1_exceeds_c2():
+    c1, c2, r1, r2 = 2.2e-12, 1.8e-12, 7e3, 9e3
+    plain = core.oscillation(core.ideal(c1, c2, r1, r2), 5)
+    lead = core.oscillation(core.ideal(c1, c2, r1, r2, cc=0.4e-12), 5)
+    assert lead[0] == pytest.approx(plain[0] / np.sqrt(1 + 0.4 * (1.8 - 2.2) / (2.2 * 1.8)), rel=1e-7)
+    assert lead[1] < plain[1]
+
+
+def test_running_capacitance_at_n1_adds_to_c1():
+    c1, c2, r1, r2 = 2.2e-12, 1.8e-12, 7e3, 9e3
+    params = core.ideal(c1, c2, r1, r2)
+    omega = 2 * np.pi * params.grid_hz
+    params.running[:, :, core.N1, core.N1] += 1j * omega * 0.1e-12
+    assert core.oscillation(params, 5)[0] == pytest.approx(core.oscillation(core.ideal(c1 + 0.1e-12, c2, r1, r2), 5)[0],
+                                                           rel=1e-9)
+    # the core bench's fixture leaves the running blocks out
+    assert core.bench_fixture(params).running is None
+
+
 def test_twin_takes_the_loss_out_of_the_frequency():
     c1, c2, r1, r2 = 2.2e-12, 1.8e-12, 7e3, 9e3
     a, b, c = core.characteristic_polynomial(c1, c2, r1, r2, 1.0, 1.0, 50e-6, 50e-6)
@@ -159,7 +190,14 @@ def test_truncated_corner_file_is_rejected(corner):
         model.read_corner(corner)
 
 
+def test_corner_file_needs_the_running_blocks(tmp_path):
+    params = core.bench_fixture(graded())
+    with pytest.raises(ValueError, match="running blocks"):
+        model.write_corner(tmp_path / "corner.toml", params)
+
+
 @pytest.mark.parametrize("field, message", [
+    ("cc_f", "core.cc_f is missing"),
     ("r2_ohm", "core.r2_ohm is missing"),
     ("alpha_re", "u1.alpha_re is missing"),
     ("r1_ohm", "ladder.r1_ohm is missing"),
@@ -180,6 +218,8 @@ def test_corner_file_with_a_field_missing_is_rejected(corner, field, message):
     ("c_ground_f = [", "c_ground_f = [1.0, ", "shape"),
     ("r1_ohm = [", "r1_ohm = [-1.0, ", "shape"),
     ("sign = -1", "sign = 1", "u1.sign must be -1"),
+    ("cc_f = ", "cc_f = -1e-13 #", "must not be negative"),
+    ("version = 2", "version = 1", "format must be"),
 ])
 def test_corner_file_with_a_bad_value_is_rejected(corner, old, new, message):
     text = corner.read_text()
@@ -187,6 +227,14 @@ def test_corner_file_with_a_bad_value_is_rejected(corner, old, new, message):
     corner.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
         model.read_corner(corner)
+
+
+def test_running_blocks_of_one_comparator_state_are_rejected(tmp_path):
+    params = graded()
+    params.running = params.running[:1]
+    model.write_corner(tmp_path / "corner.toml", params)
+    with pytest.raises(ValueError, match="running.y_re has shape"):
+        model.read_corner(tmp_path / "corner.toml")
 
 
 def test_zeros_are_never_read_for_a_ladder_row(corner):
@@ -297,6 +345,29 @@ def test_schematic_core_splits_by_instance():
     assert blocks["wt_u2"] == ["xu2 y x x z vdd vss nbias pbias ccii_p"]
     assert blocks["wt_ladder"][0].startswith("xr1 top vmid sel_hi0")
     assert sum("cap_mim_m3_1" in line for line in blocks["wt_rest"]) == 22
+
+
+LOOP = """.subckt amp_loop n1 x1 vmid vss
+xcupper n1 gate sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xloss n1 gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends amp_loop
+"""
+
+
+def test_inner_net_is_brought_out_as_a_port():
+    text = netlist.with_ports(LOOP, "amp_loop", ["gate"], "wt_loop")
+    ports, body = netlist.subckts(text)["wt_loop"]
+    assert ports == ["n1", "x1", "vmid", "vss", "gate"]
+    assert len(body) == 2
+    with pytest.raises(netlist.NetlistError, match="no inner net"):
+        netlist.with_ports(LOOP, "amp_loop", ["hold"], "wt_loop")
+
+
+def test_loss_device_is_found_in_its_cell():
+    nets, name, parameters = netlist.device(LOOP, "amp_loop", "xloss")
+    assert nets == ["n1", "gate", "vmid", "vss"]
+    assert name == "sky130_fd_pr__nfet_01v8_lvt"
+    assert "l=1.4" in parameters
 
 
 def test_netlist_without_the_core_is_refused():
