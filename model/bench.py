@@ -157,34 +157,38 @@ def load_deck():
     return "\n".join(lines) + "\n", vectors
 
 
+def running_lines(gate):
+    """The macro's blocks around the core, enabled and out of pre, the loss gate held at its running level
+    through 10 H, since with the core's nodes driven from sources the integrator would otherwise drift."""
+    return ["iref bref 0 10u",
+            "xpref bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+            "xpout ibias bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+            "ven en_int 0 {vdd}",
+            "vsettle settle 0 {vdd}",
+            "xbias ibias en_int vdd 0 nbias pbias bias",
+            "xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf",
+            "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias gate wt_loop",
+            "xcomp x2 n1 en_int pre vdd 0 nbias pbias clk comparator",
+            "cclk clk 0 50f",
+            "cwvmid vmid 0 20f",
+            "cwnbias nbias 0 10f",
+            "cwpbias pbias 0 10f",
+            f"vgate gate_dc 0 {gate:.6f}",
+            "lgate gate_dc gate 10"]
+
+
 def running_deck(state, gate):
-    """The macro's blocks around the core as they run, on n1, n2, x1, x2 and vmid.
+    """The running blocks' admittance on n1, n2, x1, x2 and vmid.
 
     The four core nodes are held at vmid's level through 10 H and driven through 1 F. vmid is left to
     vmid_buf at DC and driven through 1 F, so its own output impedance is part of the measured admittance.
-    The loss gate is held at its running level through 10 H, since with the nodes still the detector sees
-    no swing and the integrator would rail. In this deck the operating point falls back on gmin stepping,
-    which drops nodesets, so x2 is also held a little above or below n1 to set the latch.
+    In this deck the operating point falls back on gmin stepping, which drops nodesets, so x2 is also held
+    a little above or below n1 to set the latch.
     """
     high, low = (LATCH_HIGH, LATCH_LOW) if state == 0 else (LATCH_LOW, LATCH_HIGH)
     offset = COMPARATOR_OFFSET if state == 0 else -COMPARATOR_OFFSET
     lines = header(f"weirtrim model: running blocks around the core, comparator state {state}")
-    lines += [f".nodeset v(xcomp.left)={low} v(xcomp.right)={high}",
-              "iref bref 0 10u",
-              "xpref bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-              "xpout ibias bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
-              "ven en_int 0 {vdd}",
-              "vsettle settle 0 {vdd}",
-              "xbias ibias en_int vdd 0 nbias pbias bias",
-              "xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf",
-              "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias gate wt_loop",
-              "xcomp x2 n1 en_int pre vdd 0 nbias pbias clk comparator",
-              "cclk clk 0 50f",
-              "cwvmid vmid 0 20f",
-              "cwnbias nbias 0 10f",
-              "cwpbias pbias 0 10f",
-              f"vgate gate_dc 0 {gate:.6f}",
-              "lgate gate_dc gate 10"]
+    lines += [f".nodeset v(xcomp.left)={low} v(xcomp.right)={high}"] + running_lines(gate)
     for port in core.NODES:
         if port == "x2":
             lines += [f"voffset offset vmid {offset}", "lx2 x2 offset 10"]

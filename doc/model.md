@@ -4,16 +4,21 @@ The model predicts the frequency of the FDNR core at every trim code from block 
 measures at the same corner. It solves the core's own nodal equations, so every effect that the
 architecture names has its place in them: the current gains alpha1 and alpha2, the loss Gl on n1 and its
 twin on x1, each conveyor's X phase and Rx, the Z node's Gz and Cz, the R1 ladder's admittance at every
-code, R2, C1, C2 and the wires of the drawn core, the next stages on n1, x1 and x2, and vmid's impedance.
-It is a Python package, `model/`, on numpy and scipy.
+code, R2 with the phase-lead capacitor Cc across it, C1, C2 and the wires of the drawn core, and the
+blocks of the running macro around the core (vmid_buf, the amplitude loop with its loss gate at the
+running level, and the comparator). It is a Python package, `model/`, on numpy and scipy.
 
 ## Equations
 
 With ideal conveyors the core obeys the characteristic polynomial
 
-    s^2 C1 C2 R2 + s (C2 (1 + R2 Gl) - alpha2 C1) + (alpha1 / R1 + alpha1 Gx - alpha2 Gl) = 0
+    s^2 R2 (C1 C2 + Cc (C2 - alpha2 C1)) + s (C2 (1 + R2 Gl) - alpha2 C1 + R2 Cc K) + K = 0
+    K = alpha1 / R1 + alpha1 Gx - alpha2 Gl
 
-and `model.characteristic_polynomial` returns its three coefficients. The model itself writes the core as a
+and `model.characteristic_polynomial` returns its three coefficients. Cc takes alpha2 C1 - C2 out of the
+s^2 term, so with C1 larger than C2 it raises f (by about 1.8% for 0.42 pF), and its s term R2 Cc K
+supplies part of the damping that the loss would otherwise have to, which is why the loss that the core
+needs hardly moves with the code. The model itself writes the core as a
 nodal matrix of the five nodes n1, n2, x1, x2 and vmid and the two X currents, because the real blocks
 add terms that the polynomial has no room for. Each conveyor is a three-port (Y, X and Z) described by the
 parameters below, each a complex figure on a grid of 3 to 15 MHz in 1 MHz steps, so the X phase and the Z
@@ -28,15 +33,20 @@ phase at f0 are interpolated linearly between the two grid points around f0.
 | yy | Y input admittance |
 | betaz, yyx, yyz, yzd | the small remaining couplings (Z on X, X and Z on Y, Y straight to Z) |
 
-The loss G sits on n1 and its twin on x1, both returning to vmid. The oscillation condition is the same
-as in the core bench: with the twin equal to the loss, the determinant of the nodal matrix is zero for a
-complex G at each frequency, and the core oscillates at the frequency where that G is real. That G is the
-loss the amplitude loop must hold. The residual of the condition is R2 times the loss present less the
+R2 and Cc are stamped together between x2 and n1. The loss G sits on n1 and its twin on x1, both
+returning to vmid. The oscillation condition is the same as in the core bench: with the twin equal to the
+loss, the determinant of the nodal matrix is zero for a complex G at each frequency, and the core
+oscillates at the frequency where that G is real. In the macro the loss device and its twin are already
+part of the running blocks at the gate that code 32 needs, so there G is the loss the amplitude loop must
+add to, or take from, that level. The residual of the condition is R2 times the loss present less the
 loss needed. It is negative when the oscillation grows and positive when it decays, and with ideal
 conveyors and no loss it equals (C2 - alpha2 C1) / C2.
 
-`model.bench_fixture` returns the core as benches/core.sp holds it (vmid from a 20 ohm source, the loss
-taken to ground), which is how the model is compared with the core bench.
+The blocks around the core enter as one admittance on all five nodes n1, n2, x1, x2 and vmid, measured
+with those blocks running (see the model bench below). vmid_buf's output impedance is part of it, so the
+separate zvmid is used only where the running blocks are left out. `model.bench_fixture` returns the core
+as benches/core.sp holds it (vmid from a 20 ohm source, the loss taken to ground, the amplitude loop off
+with its gate grounded), which is how the model is compared with the core bench.
 
 ## Using the model
 
@@ -62,10 +72,16 @@ corner, solved exactly or, with `--twins`, as the core bench solves it.
 ## The model bench
 
 `python3 -m model.bench` is the command bench `model` of signoff/weirtrim.toml. At each corner it splits
-the osc_core of `$SIGNOFF_NETLIST` into U1, U2, the R1 ladder and the rest (C1, C2, R2 and the wires),
-simulates them in four ngspice runs (two at a time), writes the corner file corner_CORNER.toml in
-`$SIGNOFF_DIR`, reads it back, solves it and prints its figures. It exits non-zero when a simulation fails or a figure is missing.
-A corner takes about 25 s.
+the osc_core of `$SIGNOFF_NETLIST` into U1, U2, the R1 ladder and the rest (C1, C2, R2, Cc and the wires),
+simulates them and the blocks around them in ngspice (two runs at a time), writes the corner file
+corner_CORNER.toml in `$SIGNOFF_DIR`, reads it back, solves it and prints its figures. It exits non-zero
+when a simulation fails or a figure is missing. A corner takes about 30 s.
+
+The running blocks need the loss gate at the level where the macro holds it. The bench first solves code 32
+with the core bench's next stages and vmid_buf's impedance, turns the loss found into a gate voltage
+through a DC sweep of one loss device, and measures the running blocks there. It then solves code 32 again
+with them, moves the gate to the loss now needed, and measures once more. At tt the second gate (1.230 V)
+lies within 20 mV of the 1.248 V that the macro's own loop settles to.
 
 The extracted osc_core is flat, so its devices are given to a block by the hierarchical net names that
 Magic keeps (xu1_, xu2_, xr1_) and by the unnamed nets that those devices reach. A wire capacitor between
@@ -77,12 +93,19 @@ the blocks are the cells' own instances.
 | conveyors | each port held at its DC point through a bias tee and driven in turn, giving the 3 x 3 admittance of U1 and of U2 |
 | ladder | the DC resistance and the two-port admittance top to vmid at every code, through sel lines of 1.5 kohm |
 | core passives | the 5 x 5 admittance of C1, C2, R2 and the wires, turned into C to ground, coupling C and R2 at 8 MHz |
-| next stages | the comparator running, its latch set to each side in turn, and the amplitude loop with its loss off, as a three-port on n1, x1 and x2 |
+| next stages | the comparator running, its latch set to each side in turn, and the amplitude loop with its loss off, as a three-port on n1, x1 and x2 (the core bench's fixture) |
+| running blocks | the bias cell, vmid_buf, the amplitude loop (enabled, pre low, settle high, loss gate held through 10 H) and the comparator, as a five-port on n1, n2, x1, x2 and vmid, once with the latch to each side |
+| loss device | a DC sweep of one loss device's gate, its conductance at a few millivolts across it |
 | vmid | vmid_buf running, its output impedance |
 | noise | osc_core at code 32 in the core bench's fixture, .noise at n1 |
 
-Printed figures (f_mhz, code and f_code_mhz use vmid_buf's impedance, the loss returned to vmid and the
-comparator's two states in the mean; f_bench_mhz and loss_us use the core bench's fixture):
+In the running-block bench the four core nodes are held at vmid's level through 10 H and driven through 1 F,
+and vmid is left to vmid_buf at DC and driven through 1 F. The operating point of that deck falls back on
+gmin stepping, which drops nodesets, so x2 is held 30 mV above or below n1 to set the comparator's latch.
+Between 10 and 60 mV this moves code 32 by less than 0.07%.
+
+Printed figures (f_mhz, code, f_code_mhz and the end codes use the running blocks and the comparator's two
+states in the mean; f_bench_mhz and loss_us use the core bench's fixture):
 
 | figure | meaning |
 |---|---|
@@ -90,11 +113,13 @@ comparator's two states in the mean; f_bench_mhz and loss_us use the core bench'
 | code, f_code_mhz | code nearest 8.00 MHz and its frequency |
 | max_step_pct, min_step_pct | largest and smallest step between adjacent codes |
 | f_bench_mhz, loss_us | code 32 in the core bench's fixture, and the loss it needs |
-| residual | residual of the oscillation condition at code 32 with no loss |
+| residual | residual of the oscillation condition at code 32 with no loss added to the running gate |
+| gate_v, loss_run_us | loss gate at which the running blocks were measured, and the whole loss that code 32 needs there |
 | jitter_ps, noise_pa, tank_pf | period-jitter estimate from .noise at code 32, the noise current at n1 and the tank |
 | rx1_ohm, alpha1, xphase1_deg, zphase1_deg, gz1_us, cz1_ff | U1 near 8 MHz (the same with 2 for U2) |
-| c1_pf, c2_pf, r2_kohm, r1_code32_kohm, zvmid_ohm | the passives and vmid |
-| cload0_n1_ff, cload1_n1_ff | capacitance of the next stages at n1 in each comparator state |
+| c1_pf, c2_pf, r2_kohm, cc_pf, r1_code32_kohm, zvmid_ohm | the passives and vmid |
+| cload0_n1_ff, cload1_n1_ff | capacitance of the core bench's next stages at n1 in each comparator state |
+| crun0_n1_ff, crun1_n1_ff | capacitance of the running blocks at n1 in each comparator state |
 
 ## Corner file
 
@@ -103,20 +128,24 @@ must be present with exactly this shape and finite values, or `read_corner` refu
 
 | key | shape | unit |
 |---|---|---|
-| format, version | "weirtrim-model-corner", 1 | |
+| format, version | "weirtrim-model-corner", 2 | |
 | amplitude_v | number | V peak at n1 |
 | loss_to_vmid | true or false | |
 | grid_hz | N rising | Hz |
 | core.c_ground_f | 5 (n1, n2, x1, x2, vmid) | F |
 | core.coupling_f | 5 x 5, upper triangle used | F |
 | core.r2_ohm | number | ohm |
+| core.cc_f | number, not negative | F |
 | core.zvmid_ohm | N complex | ohm |
 | u1, u2 | sign (-1, +1) and the nine parameters above, N complex each | S, ohm or none |
-| load.y | 2 x N x 3 x 3 complex (comparator state, then n1, x1, x2) | S |
+| load.y | 2 x N x 3 x 3 complex (comparator state, then n1, x1, x2), the core bench's next stages | S |
+| running.y | 2 x N x 5 x 5 complex (comparator state, then n1, n2, x1, x2, vmid), the running blocks | S |
 | ladder.r1_ohm | 64 | ohm |
 | ladder.y_top, y_through, y_vmid | 64 x N complex | S |
 
-Strings and numbers at the top level (corner, netlist, vdd_v, temp_c) are kept as information.
+Strings and numbers at the top level (corner, netlist, vdd_v, temp_c, and gate_v, vmid_v and
+gate_loss_s of the running blocks) are kept as information. All of the capacitance between n1 and x2 is
+taken as Cc, since its wiring cannot be told apart from it.
 
 ## Agreement with the core bench
 
@@ -169,18 +198,75 @@ few tens of microamps of conveyor current, while the tank holds only about 0.12 
 
 ## Against the macro
 
-The clock bench at tt on this commit (`signoff sim signoff/weirtrim.toml clock --corner tt`, extracted
-core, other blocks schematic) gives code 32 at 7.74 to 7.79 MHz between 0.5 and 4.5 us, while its
-envelope decays and the clock stops at 4.5 us. The model of the macro gives 8.02 MHz at code 32, 3% higher.
-Until the amplitude loop holds a steady orbit the two cannot be compared on a settled clock, and the
-model_agree row (0.5%) is likely to be missed by the model as it stands.
+The model of the macro is compared with the clock bench, which runs the whole macro for 6 us at codes 0,
+32 and 63 and counts clk over the last 3 us (`signoff sim signoff/weirtrim.toml clock --corner CORNER -j 2`,
+at ss_cold and ff_hot with `--at vdd=1.8 --at temp=27`, extracted osc_core, other blocks schematic). The
+model figures come from `signoff sim signoff/weirtrim.toml model` at the same corner and point, on this
+commit (extracted osc_core split into its blocks, other blocks schematic).
+
+| corner, 1.8 V, 27 C | code | clock bench (extracted) | model | model error |
+|---|---|---|---|---|
+| tt | 32 | 8.0118 MHz, 91 mV at n1 | 8.0917 MHz | +1.00% |
+| tt | 0 | 7.9331 MHz in a 270 mV orbit | 10.5255 MHz | not comparable |
+| tt | 63 | no clock | 6.2719 MHz | none |
+| ff | 63 | 8.1553 MHz, 68 mV at n1 | 8.2393 MHz | +1.03% |
+| ff | 0, 32 | 8.1852 and 8.2377 MHz in 306 and 291 mV orbits | 13.7241 and 10.5873 MHz | not comparable |
+| ss | 0, 32, 63 | no lasting clock, decaying at 8.20, 6.31 and 4.90 MHz (n1 crossings, 4 to 6 us) | 8.2960, 6.3642 and 4.9247 MHz | none |
+
+Only the codes that hold a settled orbit of about 100 mV can be compared: code 32 at tt and code 63 at
+fast process. In the large orbit the conveyors leave their linear range and the clock runs far below the
+model, and a decaying oscillation carries a loss that the twin does not cancel, so its frequency is not the
+one where the needed loss is real. The model_agree row (within 0.5%) is missed by the model at both codes
+that can be compared, with +1.00% and +1.03%. Before the running blocks came in, the same model bench gave
+8.2239 MHz at tt, code 32 (+2.65%).
+
+### What the running blocks change
+
+With the core bench's next stages the model needs 31.3 uS of loss at code 32 and vmid barely moves. In the
+running macro the detector's resistor couples n1 into vamp and vref, vmid_buf copies vref onto vmid, and
+vmid follows n1 at about 10% and -66 degrees. The model puts vmid at 9.74 mV and -66.5 degrees against
+97.7 mV at n1, and the macro's own waveform at tt, code 32, between 7 and 8 us has 9.55 mV at -62.5 degrees
+(hand run of the clock bench's deck with the loop's gate, vmid and vamp saved, extracted core). That motion
+lowers f by 2.8% (the model with the coupling from n1 into vmid removed gives 8.318 MHz) and the loss that
+code 32 needs to 10.8 uS, which puts the gate at 1.230 V against 1.248 V in the macro. It is quite
+sensitive: turning vmid by 4 degrees to the macro's phase moves code 32 by -0.31%. Without the comparator
+the model gives 8.037 MHz, so its load raises code 32 by 0.7%.
+
+The model also puts larger trim steps at the group boundaries of the ladder in the macro (0.89 to 0.97%
+against 0.79 to 0.83% inside a group at tt), since vmid's motion reaches R1 through the selected group's
+switch. The core bench, which holds vmid through 20 ohm, gives 0.772 to 0.775% at every code. The macro's
+own steps at those boundaries have not been run.
+
+### Attempts at the remaining 1%
+
+Each attempt below was run at tt, code 32, with the extracted core and the other blocks schematic, in hand
+decks built from the model bench's own decks. The figure is the model's code 32 against 8.0118 MHz (clock
+bench) or 8.0012 MHz (n1 crossings of the same waveform, 3 to 6 us).
+
+1. Running blocks in place of the core bench's next stages (this commit, model bench): 8.2239 to
+   8.0917 MHz, +2.65% to +1.00%. Adopted.
+2. The comparator by its describing function: the comparator alone, its inputs driven along the model's
+   orbit (97.7 mV at n1, x2 at 1.72 times that and +39.7 degrees) for 12 periods, gives 1.51 uS and 30 fF at
+   n1 and -0.50 uS and 58 fF at x2. In place of its two latched states it moves code 32 to 8.0954 MHz
+   (+1.04%). Not adopted.
+3. The running blocks and the core on the orbit: n1, n2, x1, x2 and vmid driven along the orbit in
+   transients of 16 to 48 periods, the fundamental currents set against the small-signal admittance. The running
+   blocks move code 32 by +0.03%, the core by -0.02%, and with vmid left free vmid over n1 is 9.99% at
+   -66.7 degrees against 9.97% at -66.5 degrees small-signal. Not adopted.
+
+Other hand runs rule out causes that no block bench has: the macro's transient with reltol 1e-4 and
+0.1 ns steps gives 8.0032 MHz against 8.0028 MHz, a 1 mohm supply in place of 0.5 ohm and the core on a
+bias of its own change it by less than 0.02%, and the whole macro in AC (running blocks, extracted core,
+gate at 1.230 V, latch set by nodeset) needs a real loss at 8.0864 MHz, so the model's blocks add up to
+the linearized macro within 0.07%. The remaining 1% therefore lies between the linearized macro and its
+transient on the orbit, and no single block's describing function accounts for it. The best figure is
++1.00% at tt, code 32.
 
 ## What the model leaves out
 
-The model is linear. The DC offsets of the conveyors (Vos, Ierr) and the loss device's square-law term
-do not enter the frequency. The loss device and its twin are conductances with no capacitance of their
-own, while the real pair, on at a gate near 1.3 V, adds its channel's capacitance (w = 1 um, l = 1.4 um
-each) to n1 and to x1. The next stages are measured as the core bench holds them, with the loss gate
-grounded, so the capacitive divider that couples half of n1 onto the gate loads n1 differently from the
-running macro, where the gate floats at 8 MHz behind the integrator's 500 kohm. The amplitude does not
-enter the frequency either, so any pull of the swing on f is outside the model.
+The model is linear about each block's operating point, and the attempts above show that the describing
+functions of the comparator, the running blocks and the core at the set amplitude each move f by less than
+0.05%. The DC offsets of the conveyors (Vos, Ierr) do not enter the frequency. The comparator is taken as
+the mean of its two latched states, and the loss gate is held at the level code 32 needs at every code,
+the difference being the loss that the oscillation condition solves for. The enable block, which takes
+vmid and clk as inputs, is not part of the running blocks.

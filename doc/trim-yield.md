@@ -24,23 +24,28 @@ with seed 1. You can give it corner files instead, and `--count` and `--seed`.
 | C1, C2 | 0.014%, 0.016% | kit matching of cap_mim_m3_1, 0.47% over the square root of the unit's area, 11 and 9 units |
 
 The conveyors' offsets (Vos1, Vos2) and their current error (Ierr) move the DC point of the core, which
-the linear model has no term for, so they are not drawn. The ladder's switches and the model's own error
-against the transistors (within 0.5% of the core bench, document Oscillator model) are not drawn either.
+the linear model has no term for, so they are not drawn. Cc's two MIM units (0.03%), the ladder's switches
+and the model's own error against the transistors are not drawn either. That error is within 0.03% of the
+core bench at tt but +1.0% against the running macro (document Oscillator model, Against the macro), so
+the nominal codes below are likely about one code higher than the macro's.
 
 ## Results
 
 Run: `make yield` on this commit, 1000 samples a corner, seed 1. The corners come from the model bench
-on the extracted osc_core with the other blocks from their schematics, at 1.8 V and 27 C.
+on the extracted osc_core with the other blocks from their schematics, at 1.8 V and 27 C, with the running
+blocks of the macro around the core.
 
 | corner | nominal code | nominal error | codes of the samples | trimmed error of the samples | within 1% | failures |
 |---|---|---|---|---|---|---|
-| tt | 32 | +0.20% | 17 to 45 | -0.41 to +0.40% | 100.0% | 0 |
-| ss_cold | 4 | -0.23% | 0 to 15 | -7.12 to +0.42% | 90.9% | 91, all at code 0 |
-| ff_hot | 63 | +2.02% | 49 to 63 | -0.39 to +13.17% | 43.0% | 570, all at code 63 |
+| tt | 33 | +0.33% | 21 to 42 | -0.47 to +0.47% | 100.0% | 0 |
+| ss_cold | 4 | +0.38% | 0 to 13 | -4.17 to +0.44% | 95.6% | 44, all at code 0 |
+| ff_hot | 63 | +2.99% | 55 to 63 | -0.38 to +10.40% | 26.8% | 732, all at code 63 |
 
 The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At
-the trim point the nominal parts need codes from 4 (slow) to about 66 (fast, where code 63 still gives
-8.16 MHz), a span that the 64 codes barely hold, and the ladder is centred on tt (8.00 MHz between codes
-31 and 32, tools/r1_targets.csv) rather than on the middle of that span, near code 35. The alpha mismatch
-of the conveyors then spreads the untrimmed frequency by several percent (codes 17 to 45 at tt), so
-samples leave the range at both ends, and at fast process most of them.
+the trim point the nominal parts need codes from 4 (slow) to about 67 (fast, where code 63 still gives
+8.24 MHz), a span that the 64 codes do not hold. The previous record, made before Cc and the running
+blocks came into the model, had code 63 at 8.16 MHz (+2.02%) there. The ladder is centred on tt in the
+core bench (8.00 MHz between codes 31 and 32, tools/r1_targets.csv), while the model of the running macro
+lies about 1.2% below the core bench at tt, so tt now trims at code 33 and the slow end keeps its margin
+while the fast end loses more. The alpha mismatch of the conveyors then spreads the untrimmed frequency by several percent
+(codes 21 to 42 at tt), so samples leave the range at both ends, and at fast process most of them.
