@@ -25,7 +25,7 @@ AMPLITUDE = 0.1
 GATE_SWEEP = (0.6, 1.8, 0.005)
 LOSS_PROBE_V = 0.002
 COMPARATOR_OFFSET = 0.03
-GATE_PASSES = 2
+GATE_PASSES = 3
 BOLTZMANN = 1.380649e-23
 
 
@@ -206,10 +206,11 @@ def running_deck(state, gate):
 
 
 def gate_deck(model, parameters):
-    """One loss device with its drain a few millivolts above vmid's level, its gate swept."""
-    lines = header("weirtrim model: loss device conductance against its gate")
-    lines += [f"xdev drain gate cm 0 {model} " + " ".join(parameters),
-              f"vdrain drain cm {LOSS_PROBE_V}",
+    """One loss device from vmid, as vmid_buf sets it at this supply, to a few millivolts above it, its
+    gate swept. vmid follows the supply, so a fixed source level would misplace the device's Vgs."""
+    lines = header("weirtrim model: loss device conductance against its gate") + vmid_lines()
+    lines += [f"xdev drain gate mvmid 0 {model} " + " ".join(parameters),
+              f"vdrain drain mvmid {LOSS_PROBE_V}",
               "vgate gate 0 1.2"]
     low, high, step = GATE_SWEEP
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vgate {low} {high} {step}",
@@ -370,10 +371,18 @@ def measure_gate(folder, netlist):
 
 
 def gate_for(loss, gates, conductances):
-    """Gate voltage at which the loss device has a conductance, within the swept range."""
-    if not conductances[0] < loss < conductances[-1]:
-        raise BenchError(f"gate: a loss of {loss * 1e6:.1f} uS lies outside the swept gate range")
-    return float(np.interp(loss, conductances, gates))
+    """Gate voltage at which the loss device has a conductance, the end of the swept range beyond it.
+
+    Where the core needs less loss than the device gives at the bottom of the sweep, the running blocks
+    alone damp it more than it can make up, and the gate is left at the bottom.
+    """
+    rising = np.maximum.accumulate(conductances)
+    if not rising[0] < loss < rising[-1]:
+        end = gates[0] if loss <= rising[0] else gates[-1]
+        print(f"model.bench: code 32 needs {loss * 1e6:.1f} uS of loss, outside the loss device's range; "
+              f"gate held at {end:.3f} V", flush=True)
+        return float(end)
+    return float(np.interp(loss, rising, gates))
 
 
 def passives(rest):

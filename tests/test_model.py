@@ -370,6 +370,15 @@ def test_loss_device_is_found_in_its_cell():
     assert "l=1.4" in parameters
 
 
+def test_loss_gate_is_found_on_the_sweep_and_held_at_its_ends():
+    from model.bench import gate_for
+    gates = np.linspace(0.6, 1.8, 241)
+    conductances = np.clip(60e-6 * (gates - 1.0), 0, None)
+    assert gate_for(30e-6, gates, conductances) == pytest.approx(1.5, abs=1e-9)
+    assert gate_for(-5e-6, gates, conductances) == pytest.approx(0.6)
+    assert gate_for(1e-3, gates, conductances) == pytest.approx(1.8)
+
+
 def test_netlist_without_the_core_is_refused():
     with pytest.raises(netlist.NetlistError, match="no osc_core"):
         netlist.split(".subckt other a b\nr1 a b 1k\n.ends other\n")

@@ -15,12 +15,12 @@ With ideal conveyors the core obeys the characteristic polynomial
     s^2 R2 (C1 C2 + Cc (C2 - alpha2 C1)) + s (C2 (1 + R2 Gl) - alpha2 C1 + R2 Cc K) + K = 0
     K = alpha1 / R1 + alpha1 Gx - alpha2 Gl
 
-and `model.characteristic_polynomial` returns its three coefficients. Cc takes alpha2 C1 - C2 out of the
-s^2 term, so with C1 larger than C2 it raises f (by about 1.8% for 0.42 pF), and its s term R2 Cc K
-supplies part of the damping that the loss would otherwise have to, which is why the loss that the core
-needs hardly moves with the code. The model itself writes the core as a
-nodal matrix of the five nodes n1, n2, x1, x2 and vmid and the two X currents, because the real blocks
-add terms that the polynomial has no room for. Each conveyor is a three-port (Y, X and Z) described by the
+and `model.characteristic_polynomial` returns its three coefficients. Cc adds Cc (C2 - alpha2 C1) to the
+s^2 term, which is negative with C1 larger than C2, so it raises f (by about 1.9% for 0.42 pF). Its s term
+R2 Cc K supplies part of the damping that the loss would otherwise have to, which is why the loss that the
+core needs hardly moves with the code. The model itself writes the core as a nodal matrix of the five
+nodes n1, n2, x1, x2 and vmid and the two X currents, because the real blocks add terms that the
+polynomial has no room for. Each conveyor is a three-port (Y, X and Z) described by the
 parameters below, each a complex figure on a grid of 3 to 15 MHz in 1 MHz steps, so the X phase and the Z
 phase at f0 are interpolated linearly between the two grid points around f0.
 
@@ -57,7 +57,7 @@ with its gate grounded), which is how the model is compared with the core bench.
 | `model.frequencies(params)` | numpy array of the 64 frequencies in Hz, index = code |
 | `model.nearest_code(params, target_hz=8.0e6)` | (code, Hz) as the trim search finds it: binary search, nearer bracketing code kept |
 | `model.residual(params, code=32, loss=0.0)` | residual of the oscillation condition |
-| `model.ideal(c1, c2, r1, r2, alpha1, alpha2)` | parameters of ideal conveyors, for hand checks |
+| `model.ideal(c1, c2, r1, r2, alpha1, alpha2, cc)` | parameters of ideal conveyors, for hand checks |
 
 From the shell:
 
@@ -75,24 +75,21 @@ corner, solved exactly or, with `--twins`, as the core bench solves it.
 the osc_core of `$SIGNOFF_NETLIST` into U1, U2, the R1 ladder and the rest (C1, C2, R2, Cc and the wires),
 simulates them and the blocks around them in ngspice (two runs at a time), writes the corner file
 corner_CORNER.toml in `$SIGNOFF_DIR`, reads it back, solves it and prints its figures. It exits non-zero
-when a simulation fails or a figure is missing. A corner takes about 30 s.
+when a simulation fails or a figure is missing. A corner takes about 35 s.
 
 The running blocks need the loss gate at the level where the macro holds it. The bench first solves code 32
 with the core bench's next stages and vmid_buf's impedance, turns the loss found into a gate voltage
-through a DC sweep of one loss device, and measures the running blocks there. It then solves code 32 again
-with them, moves the gate to the loss now needed, and measures once more. At tt the second gate (1.230 V)
-lies within 20 mV of the 1.248 V that the macro's own loop settles to.
-
-The extracted osc_core is flat, so its devices are given to a block by the hierarchical net names that
-Magic keeps (xu1_, xu2_, xr1_) and by the unnamed nets that those devices reach. A wire capacitor between
-two blocks, or to a net of the core that the block has no port for, is taken to ground. With `--schematic`
-the blocks are the cells' own instances.
+through a DC sweep of one loss device (its source on vmid_buf's own output, since vmid follows the supply),
+and measures the running blocks there. It then solves code 32 with them, moves the gate to the loss now
+needed, and measures again, three passes in all. At tt the gate settles at 1.228 V, within 20 mV of the
+1.248 V that the macro's own loop settles to. Where code 32 needs less loss than the device gives with its
+gate at the bottom of the sweep, the bench says so and leaves the gate there.
 
 | bench | what is measured |
 |---|---|
 | conveyors | each port held at its DC point through a bias tee and driven in turn, giving the 3 x 3 admittance of U1 and of U2 |
 | ladder | the DC resistance and the two-port admittance top to vmid at every code, through sel lines of 1.5 kohm |
-| core passives | the 5 x 5 admittance of C1, C2, R2 and the wires, turned into C to ground, coupling C and R2 at 8 MHz |
+| core passives | the 5 x 5 admittance of C1, C2, R2, Cc and the wires, turned into C to ground, coupling C, R2 and Cc at 8 MHz |
 | next stages | the comparator running, its latch set to each side in turn, and the amplitude loop with its loss off, as a three-port on n1, x1 and x2 (the core bench's fixture) |
 | running blocks | the bias cell, vmid_buf, the amplitude loop (enabled, pre low, settle high, loss gate held through 10 H) and the comparator, as a five-port on n1, n2, x1, x2 and vmid, once with the latch to each side |
 | loss device | a DC sweep of one loss device's gate, its conductance at a few millivolts across it |
@@ -158,20 +155,19 @@ solves the model the same way with those two conductances, which an op of the tw
 
 | corner | solved as the bench does: code 0, 32, 63 | range over 64 codes | exact solution: range over 64 codes |
 |---|---|---|---|
-| tt | +0.007%, +0.013%, +0.004% | -0.006 to +0.013% | -0.03 to +0.02% |
-| ss_cold | +0.019%, +0.018%, +0.002% | +0.002 to +0.022% | -0.03 to +0.02% |
-| ff_hot | +0.041%, +0.013%, -0.009% | -0.009 to +0.041% | -0.35 to +0.03% |
+| tt | +0.011%, +0.020%, +0.014% | -0.008 to +0.026% | -0.06 to -0.00% |
+| ss_cold | +0.021%, +0.025%, +0.023% | +0.017 to +0.038% | -0.05 to -0.00% |
+| ff_hot | +0.019%, +0.024%, +0.012% | +0.012 to +0.059% | -0.06 to +0.07% |
 
 The loss that the model needs lies within 0.6 uS of the core bench's at every code when it is solved as
-the bench does. The exact solution departs only at ff_hot's lowest codes, where the bench extrapolates
-from its twins to the 135 uS that code 0 needs, so there the core bench itself reads up to 0.35% high.
+the bench does. With Cc the needed loss stays between 17 and 73 uS over all codes and corners, so the
+bench's extrapolation from its twins no longer reaches far, and the exact solution stays within 0.07%.
 
 The comparator's first stage is a latch, and with its inputs equal the operating point can land on the
 latch's balanced, unstable point, where its input admittance is quite different. The next-stage bench
 therefore sets the latch to each side by nodeset. The core bench's operating point leaves it with clk low
 (state 0), which `bench_fixture` uses. While the clock runs the comparator spends half of each period in
-each state, so the model of the macro takes the mean of the two. The comparison with the trimmed macro
-itself, which model_agree judges, waits for the trim bench to print model_err_pct.
+each state, so the model of the macro takes the mean of the two.
 
 ## Period jitter estimate
 
@@ -185,16 +181,17 @@ susceptance at n1, C1 / 2 for ideal conveyors and equal capacitors, because C2 s
 C1. The comparator's own noise and flicker noise are left out.
 
 The figures below come from the model bench at each corner (`signoff sim signoff/weirtrim.toml model`, this
-commit, extracted osc_core, the other blocks schematic).
+commit, extracted osc_core, the other blocks schematic). They use the core bench's fixture, as before.
 
 | corner | noise current at n1 | tank | jitter estimate |
 |---|---|---|---|
-| tt | 10.6 pA/sqrt(Hz) | 1.16 pF | 323 ps rms |
-| ss_cold | 9.1 pA/sqrt(Hz) | 1.29 pF | 343 ps rms |
-| ff_hot | 12.4 pA/sqrt(Hz) | 1.04 pF | 301 ps rms |
+| tt | 11.3 pA/sqrt(Hz) | 1.02 pF | 379 ps rms |
+| ss_cold | 9.8 pA/sqrt(Hz) | 1.13 pF | 411 ps rms |
+| ff_hot | 12.9 pA/sqrt(Hz) | 0.91 pF | 337 ps rms |
 
-The stretch row jitter (50 ps) is missed by a factor of about six. The core's noise current is that of a
-few tens of microamps of conveyor current, while the tank holds only about 0.12 pC at 100 mV.
+The stretch row jitter (50 ps) is missed by a factor of about seven. The core's noise current is that of a
+few tens of microamps of conveyor current, while the tank holds only about 0.1 pC at 100 mV. Cc lowers the
+tank's capacitance at n1, since it lets x2 carry part of n1's charge.
 
 ## Against the macro
 
@@ -206,18 +203,20 @@ commit (extracted osc_core split into its blocks, other blocks schematic).
 
 | corner, 1.8 V, 27 C | code | clock bench (extracted) | model | model error |
 |---|---|---|---|---|
-| tt | 32 | 8.0118 MHz, 91 mV at n1 | 8.0917 MHz | +1.00% |
-| tt | 0 | 7.9331 MHz in a 270 mV orbit | 10.5255 MHz | not comparable |
-| tt | 63 | no clock | 6.2719 MHz | none |
-| ff | 63 | 8.1553 MHz, 68 mV at n1 | 8.2393 MHz | +1.03% |
-| ff | 0, 32 | 8.1852 and 8.2377 MHz in 306 and 291 mV orbits | 13.7241 and 10.5873 MHz | not comparable |
-| ss | 0, 32, 63 | no lasting clock, decaying at 8.20, 6.31 and 4.90 MHz (n1 crossings, 4 to 6 us) | 8.2960, 6.3642 and 4.9247 MHz | none |
+| tt | 32 | 8.0118 MHz, 91 mV at n1 (8.0012 MHz from n1's crossings) | 8.0914 MHz | +0.99% (+1.13%) |
+| tt | 0 | 7.9331 MHz in a 270 mV orbit | 10.5250 MHz | not comparable |
+| tt | 63 | no clock | 6.2717 MHz | none |
+| ff | 63 | 8.1553 MHz, 68 mV at n1 | 8.2387 MHz | +1.02% |
+| ff | 0, 32 | 8.1852 and 8.2377 MHz in 306 and 291 mV orbits | 13.7233 and 10.5868 MHz | not comparable |
+| ss | 0, 32, 63 | no lasting clock, decaying at 8.20, 6.31 and 4.90 MHz (n1 crossings, 4 to 6 us) | 8.2965, 6.3646 and 4.9252 MHz | none |
 
 Only the codes that hold a settled orbit of about 100 mV can be compared: code 32 at tt and code 63 at
-fast process. In the large orbit the conveyors leave their linear range and the clock runs far below the
+fast process. At tt, code 32, the clock's edges over the bench's window read 0.13% above n1's own
+crossings in the same waveform, because the envelope still grows from 70 to 95 mV there and the
+comparator's delay shrinks with it. In the large orbit the conveyors leave their linear range and the clock runs far below the
 model, and a decaying oscillation carries a loss that the twin does not cancel, so its frequency is not the
 one where the needed loss is real. The model_agree row (within 0.5%) is missed by the model at both codes
-that can be compared, with +1.00% and +1.03%. Before the running blocks came in, the same model bench gave
+that can be compared, with +0.99% and +1.02%. Before the running blocks came in, the same model bench gave
 8.2239 MHz at tt, code 32 (+2.65%).
 
 ### What the running blocks change
@@ -228,8 +227,10 @@ vmid follows n1 at about 10% and -66 degrees. The model puts vmid at 9.74 mV and
 97.7 mV at n1, and the macro's own waveform at tt, code 32, between 7 and 8 us has 9.55 mV at -62.5 degrees
 (hand run of the clock bench's deck with the loop's gate, vmid and vamp saved, extracted core). That motion
 lowers f by 2.8% (the model with the coupling from n1 into vmid removed gives 8.318 MHz) and the loss that
-code 32 needs to 10.8 uS, which puts the gate at 1.230 V against 1.248 V in the macro. It is quite
-sensitive: turning vmid by 4 degrees to the macro's phase moves code 32 by -0.31%. Without the comparator
+code 32 needs to about 10 uS, which puts the gate at 1.228 V against 1.248 V in the macro. It is quite
+sensitive: turning vmid by 4 degrees to the macro's phase moves code 32 by -0.31%. The same damping leaves
+code 32 at ss_cold (1.62 V, -40 C) needing only 2.8 uS of loss, at a gate of 1.15 V near the bottom of the
+loss device's range, against 21.4 uS in the core bench's fixture. Without the comparator
 the model gives 8.037 MHz, so its load raises code 32 by 0.7%.
 
 The model also puts larger trim steps at the group boundaries of the ladder in the macro (0.89 to 0.97%
@@ -244,7 +245,7 @@ decks built from the model bench's own decks. The figure is the model's code 32 
 bench) or 8.0012 MHz (n1 crossings of the same waveform, 3 to 6 us).
 
 1. Running blocks in place of the core bench's next stages (this commit, model bench): 8.2239 to
-   8.0917 MHz, +2.65% to +1.00%. Adopted.
+   8.0914 MHz, +2.65% to +0.99%. Adopted.
 2. The comparator by its describing function: the comparator alone, its inputs driven along the model's
    orbit (97.7 mV at n1, x2 at 1.72 times that and +39.7 degrees) for 12 periods, gives 1.51 uS and 30 fF at
    n1 and -0.50 uS and 58 fF at x2. In place of its two latched states it moves code 32 to 8.0954 MHz

@@ -38,8 +38,8 @@ blocks of the macro around the core.
 | corner | nominal code | nominal error | codes of the samples | trimmed error of the samples | within 1% | failures |
 |---|---|---|---|---|---|---|
 | tt | 33 | +0.33% | 21 to 42 | -0.47 to +0.47% | 100.0% | 0 |
-| ss_cold | 4 | +0.38% | 0 to 13 | -4.17 to +0.44% | 95.6% | 44, all at code 0 |
-| ff_hot | 63 | +2.99% | 55 to 63 | -0.38 to +10.40% | 26.8% | 732, all at code 63 |
+| ss_cold | 4 | +0.39% | 0 to 13 | -4.16 to +0.44% | 95.6% | 44, all at code 0 |
+| ff_hot | 63 | +2.98% | 55 to 63 | -0.38 to +10.39% | 26.8% | 732, all at code 63 |
 
 The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At
 the trim point the nominal parts need codes from 4 (slow) to about 67 (fast, where code 63 still gives
