@@ -261,7 +261,14 @@ bias of its own change it by less than 0.02%, and the whole macro in AC (running
 gate at 1.230 V, latch set by nodeset) needs a real loss at 8.0864 MHz, so the model's blocks add up to
 the linearized macro within 0.07%. The remaining 1% therefore lies between the linearized macro and its
 transient on the orbit, and no single block's describing function accounts for it. The best figure is
-+1.00% at tt, code 32.
++0.99% at tt, code 32.
+
+The macro also needs more loss than the model: its gate settles 20 mV higher, about 3 uS more. Of the
+perturbations of the model that move code 32 by about -1%, only two also raise the loss by about 3 uS:
+50 fF more at n1 (-1.0%, +3.4 uS) and 1 degree more X lag in U2 (-1.1%, +3.1 uS). R1, R2 or alpha1 moved
+by 2% shift f as much but the loss by less than 1.3 uS, and vmid's coupling turned by 4 degrees gives
+-0.37% and +0.55 uS. The search for the rest should start at n1's large-signal load and U2's X loop in
+the running macro.
 
 ## What the model leaves out
 
