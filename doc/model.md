@@ -213,11 +213,11 @@ commit (extracted osc_core split into its blocks, other blocks schematic).
 Only the codes that hold a settled orbit of about 100 mV can be compared: code 32 at tt and code 63 at
 fast process. At tt, code 32, the clock's edges over the bench's window read 0.13% above n1's own
 crossings in the same waveform, because the envelope still grows from 70 to 95 mV there and the
-comparator's delay shrinks with it. In the large orbit the conveyors leave their linear range and the clock runs far below the
-model, and a decaying oscillation carries a loss that the twin does not cancel, so its frequency is not the
-one where the needed loss is real. The model_agree row (within 0.5%) is missed by the model at both codes
-that can be compared, with +0.99% and +1.02%. Before the running blocks came in, the same model bench gave
-8.2239 MHz at tt, code 32 (+2.65%).
+comparator's delay shrinks with it. In the large orbit the conveyors leave their linear range and the
+clock runs far below the model, and a decaying oscillation carries a loss that the twin does not cancel,
+so its frequency is not the one where the needed loss is real. The model_agree row (within 0.5%) is missed
+by the model at both codes that can be compared, with +0.99% and +1.02%. Before the running blocks came
+in, the same model bench gave 8.2239 MHz at tt, code 32 (+2.65%).
 
 ### What the running blocks change
 
@@ -228,10 +228,10 @@ vmid follows n1 at about 10% and -66 degrees. The model puts vmid at 9.74 mV and
 (hand run of the clock bench's deck with the loop's gate, vmid and vamp saved, extracted core). That motion
 lowers f by 2.8% (the model with the coupling from n1 into vmid removed gives 8.318 MHz) and the loss that
 code 32 needs to about 10 uS, which puts the gate at 1.228 V against 1.248 V in the macro. It is quite
-sensitive: turning vmid by 4 degrees to the macro's phase moves code 32 by -0.31%. The same damping leaves
+sensitive: turning vmid by 4 degrees to the macro's phase moves code 32 by -0.31%. The same effect leaves
 code 32 at ss_cold (1.62 V, -40 C) needing only 2.8 uS of loss, at a gate of 1.15 V near the bottom of the
-loss device's range, against 21.4 uS in the core bench's fixture. Without the comparator
-the model gives 8.037 MHz, so its load raises code 32 by 0.7%.
+loss device's range, against 21.4 uS in the core bench's fixture. Without the comparator the model gives
+8.037 MHz, so its load raises code 32 by 0.7%.
 
 The model also puts larger trim steps at the group boundaries of the ladder in the macro (0.89 to 0.97%
 against 0.79 to 0.83% inside a group at tt), since vmid's motion reaches R1 through the selected group's
@@ -247,13 +247,13 @@ bench) or 8.0012 MHz (n1 crossings of the same waveform, 3 to 6 us).
 1. Running blocks in place of the core bench's next stages (this commit, model bench): 8.2239 to
    8.0914 MHz, +2.65% to +0.99%. Adopted.
 2. The comparator by its describing function: the comparator alone, its inputs driven along the model's
-   orbit (97.7 mV at n1, x2 at 1.72 times that and +39.7 degrees) for 12 periods, gives 1.51 uS and 30 fF at
-   n1 and -0.50 uS and 58 fF at x2. In place of its two latched states it moves code 32 to 8.0954 MHz
+   orbit (97.7 mV at n1, x2 at 1.72 times that and +39.7 degrees) for 12 periods, gives 1.51 uS and 30 fF
+   at n1 and -0.50 uS and 58 fF at x2. In place of its two latched states it moves code 32 to 8.0954 MHz
    (+1.04%). Not adopted.
 3. The running blocks and the core on the orbit: n1, n2, x1, x2 and vmid driven along the orbit in
-   transients of 16 to 48 periods, the fundamental currents set against the small-signal admittance. The running
-   blocks move code 32 by +0.03%, the core by -0.02%, and with vmid left free vmid over n1 is 9.99% at
-   -66.7 degrees against 9.97% at -66.5 degrees small-signal. Not adopted.
+   transients of 16 to 48 periods, the fundamental currents set against the small-signal admittance. The
+   running blocks move code 32 by +0.03%, the core by -0.02%, and with vmid left free vmid over n1 is
+   9.99% at -66.7 degrees against 9.97% at -66.5 degrees small-signal. Not adopted.
 
 Other hand runs rule out causes that no block bench has: the macro's transient with reltol 1e-4 and
 0.1 ns steps gives 8.0032 MHz against 8.0028 MHz, a 1 mohm supply in place of 0.5 ohm and the core on a
@@ -273,8 +273,8 @@ the running macro.
 ## What the model leaves out
 
 The model is linear about each block's operating point, and the attempts above show that the describing
-functions of the comparator, the running blocks and the core at the set amplitude each move f by less than
-0.05%. The DC offsets of the conveyors (Vos, Ierr) do not enter the frequency. The comparator is taken as
+functions of the comparator, the running blocks and the core at the set amplitude each move f by 0.05%
+or less. The DC offsets of the conveyors (Vos, Ierr) do not enter the frequency. The comparator is taken as
 the mean of its two latched states, and the loss gate is held at the level code 32 needs at every code,
 the difference being the loss that the oscillation condition solves for. The enable block, which takes
 vmid and clk as inputs, is not part of the running blocks.

@@ -41,11 +41,11 @@ blocks of the macro around the core.
 | ss_cold | 4 | +0.39% | 0 to 13 | -4.16 to +0.44% | 95.6% | 44, all at code 0 |
 | ff_hot | 63 | +2.98% | 55 to 63 | -0.38 to +10.39% | 26.8% | 732, all at code 63 |
 
-The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At
-the trim point the nominal parts need codes from 4 (slow) to about 67 (fast, where code 63 still gives
-8.24 MHz), a span that the 64 codes do not hold. The previous record, made before Cc and the running
-blocks came into the model, had code 63 at 8.16 MHz (+2.02%) there. The ladder is centred on tt in the
-core bench (8.00 MHz between codes 31 and 32, tools/r1_targets.csv), while the model of the running macro
-lies about 1.2% below the core bench at tt, so tt now trims at code 33 and the slow end keeps its margin
-while the fast end loses more. The alpha mismatch of the conveyors then spreads the untrimmed frequency by several percent
-(codes 21 to 42 at tt), so samples leave the range at both ends, and at fast process most of them.
+The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At the
+trim point the nominal parts need codes from 4 (slow) to about 67 (fast, where code 63 still gives 8.24
+MHz), a span that the 64 codes do not hold. The previous record, made before Cc and the running blocks
+came into the model, had code 63 at 8.16 MHz (+2.02%) there. The ladder is centred on tt in the core bench
+(8.00 MHz between codes 31 and 32, tools/r1_targets.csv), while the model of the running macro lies about
+1.2% below the core bench at tt, so tt now trims at code 33 and the slow end keeps its margin while the
+fast end loses more. The alpha mismatch of the conveyors then spreads the untrimmed frequency by several
+percent (codes 21 to 42 at tt), so samples leave the range at both ends, and at fast process most of them.
