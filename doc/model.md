@@ -235,8 +235,19 @@ loss device's range, against 21.4 uS in the core bench's fixture. Without the co
 
 The model also puts larger trim steps at the group boundaries of the ladder in the macro (0.89 to 0.97%
 against 0.79 to 0.83% inside a group at tt), since vmid's motion reaches R1 through the selected group's
-switch. The core bench, which holds vmid through 20 ohm, gives 0.772 to 0.775% at every code. The macro's
-own steps at those boundaries have not been run.
+switch. The core bench, which holds vmid through 20 ohm, gives 0.772 to 0.775% at every code. The macro
+bears this out at tt (hand runs of the clock bench's deck at codes 31, 32 and 33 for 8 us, extracted core,
+n1's crossings from 3 to 6 us):
+
+| step | macro | model | core bench |
+|---|---|---|---|
+| code 31 to 32, a group boundary | 0.914% (8.0743 to 8.0012 MHz) | 0.909% | 0.774% |
+| code 32 to 33 | 0.811% (8.0012 to 7.9368 MHz) | 0.811% | 0.774% |
+
+The offset of the model is the same at all three codes (+1.12 to +1.13% against n1's crossings), so the
+running blocks account for the step pattern while the offset lies elsewhere. Note that the step across
+the group boundary exceeds the specification's 0.8% in the running macro, although the core bench meets
+it.
 
 ### Attempts at the remaining 1%
 
