@@ -206,16 +206,18 @@ core with the other blocks on their schematics. The others are schematic unless 
    * - F6
      - The trim search read 12 periods from 1.5 us of a 4 us run, before the clock had settled.
      - S
-     - It reads the last 12 periods of an 8 us run and refuses a run whose two halves differ by more
-       than 0.1%.
-     - tests of settled_frequency (a drifting clock is refused); trim prints trim_code at every corner
+     - The transistor search is retired. The trim bench searches on the model's table with the
+       SystemVerilog search, then runs the macro at the returned code for 10 us and reads whole periods of
+       the last 4 us, refusing a run whose two 2 us halves differ by more than 0.1%.
+     - tests/test_trim.py (a drifting or stopped clock is refused); trim prints the code at every corner
        in the whole run.
    * - F7
      - Ten mutants of the measurement and search code passed the tests.
      - S
      - Synthetic waveforms in tests/cases run through the functions that print each figure.
-     - ``make mutants``: 11 of 11 mutants caught (the ten of the review and a threshold taken from the
-       clock's peak).
+     - ``make mutants``: 17 of 17 mutants caught (the ten of the review, the two of them on the search now
+       aimed at the trim bench, a threshold taken from the clock's peak, and six on the trim bench's error,
+       drift and conditions).
    * - F8
      - Select edges of zero width in the sweep, and a behavioural source in amploop.
      - S

@@ -167,7 +167,7 @@ def running_lines(gate):
             "vsettle settle 0 {vdd}",
             "xbias ibias en_int vdd 0 nbias pbias bias",
             "xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf",
-            "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias gate wt_loop",
+            "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias 0 0 0 0 0 0 0 0 gate wt_loop",
             "xcomp x2 n1 en_int pre vdd 0 nbias pbias clk comparator",
             "cclk clk 0 50f",
             "cwvmid vmid 0 20f",
