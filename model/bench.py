@@ -164,7 +164,7 @@ def running_lines(gate):
             "xpref bref bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
             "xpout ibias bref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
             "ven en_int 0 {vdd}",
-            "vsettle settle 0 {vdd}",
+            "vsettle settle 0 0",
             "xbias ibias en_int vdd 0 nbias pbias bias",
             "xbuf vdd 0 en_int pre nbias pbias vmid vamp n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf",
             "xloop n1 x1 vmid vamp pre settle en_int vdd 0 nbias pbias 0 0 0 0 0 0 0 0 gate wt_loop",
