@@ -52,7 +52,7 @@ xsource5 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xsource6 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfollow x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide, near weak inversion for the most gm
 xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow, so x stays above n2 while sourcing 45 uA
-xcx x vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ sets the local loop's crossover below the pole of gm over 2 pF
+xcx x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ sets the local loop's crossover below the pole of gm over 2 pF
 .ends vmid_buf_drive
 
 .subckt vmid_buf vdd vss en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid_s vpre1_s vpre2_s x0 x0_s x1 x1_s x2 x2_s
@@ -121,12 +121,12 @@ xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * preset driver for n2, gain 1 + delta from vmid
 xpre2 vamp_pre fb2 first2 rail2 vdd vss pbias_pre pre_b vmid_buf_stage
 xpre2out gate2 first2 rail2 vdd vss pbias_pre vmid_buf_slice
-xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xrz2 zero2 gate2 vss sky130_fd_pr__res_high_po w=0.5 l=10
 xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive
 xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C2 at the fall of pre
+xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2
 xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the 0.6 uA of the divider
 xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30  $ 2 over 11 pieces, 1 + delta = 11/9
 xf2 f1 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=30

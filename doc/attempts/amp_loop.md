@@ -216,3 +216,13 @@ clock --corner tt`, extracted). Two changes were tried on that run:
 Result: the slices move the start level the right way, and ss_cold code 0 and ff_hot code 63, the codes that
 the trim uses at those corners, now hold. At tt the spread over the codes needs about twice the slice, and
 at ss_cold code 32 the envelope creeps up until it enters the large orbit, so the row stays missed.
+
+## Attempt 14
+
+The model's running-block bench showed that vmid follows n1 by about 10%: the detector's 500 kohm bias
+resistor returns the swing at sense into vamp, which is a tap of vmid_buf's reference divider. The
+resistor's far end was moved to a node of its own with 2 pF to ground and 200 kohm to vamp (tied to vamp
+during pre). Run: `signoff sim signoff/weirtrim.toml clock --corner tt`, extracted. Without the coupling,
+code 32 started at 8.3 MHz but every code entered the large orbit by 2 to 5 us (288 to 310 mV), because
+the start level had been set with the coupling in place. Result: taken back; the coupling stays and is
+listed in signoff/pending (item vmid_coupling).
