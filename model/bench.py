@@ -473,55 +473,59 @@ def summary(params):
     return figures
 
 
+def corner_params(folder, netlist, corner, vdd, temperature, workers=2):
+    """Simulate the blocks of one corner in folder, write its corner file, and read it back."""
+    blocks, kind = split(netlist)
+    loop = with_ports(netlist, "amp_loop", ["gate"], "wt_loop")
+    (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks + "\n" + loop)
+    print(f"model.bench: {kind} osc_core split into its conveyors, ladder and passives", flush=True)
+
+    # simulate the blocks, the ladder and the loss device
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        blocks_job = pool.submit(measure_blocks, folder)
+        ladder_job = pool.submit(measure_ladder, folder)
+        gate_job = pool.submit(measure_gate, folder, netlist)
+        conveyors, load, rest, zvmid = blocks_job.result()
+        r1, ladder = ladder_job.result()
+        gates, conductances = gate_job.result()
+    print("model.bench: block benches done", flush=True)
+
+    c_ground, coupling, r2, cc = passives(rest)
+    info = {"corner": corner, "netlist": kind, "vdd_v": vdd, "temp_c": temperature}
+    params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
+                    zvmid, cc=cc, loss_to_vmid=True, amplitude=AMPLITUDE, info=info)
+
+    # set the loss gate where code 32 needs it, first from the core bench's next stages and vmid_buf
+    gate = gate_for(core.oscillation(params, 32)[1], gates, conductances)
+    for attempt in range(GATE_PASSES):
+        print(f"model.bench: loss gate held at {gate:.4f} V for the running blocks", flush=True)
+
+        # simulate the running blocks with the comparator latched each way
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            jobs = [pool.submit(measure_running, folder, state, gate) for state in (0, 1)]
+            (running0, vmid), (running1, _) = (job.result() for job in jobs)
+        params.running = np.stack([running0, running1])
+        held = float(np.interp(gate, gates, conductances))
+        params.info.update(gate_v=gate, vmid_v=vmid, gate_loss_s=held)
+
+        # move the gate to the loss that the running blocks leave code 32 needing
+        if attempt < GATE_PASSES - 1:
+            gate = gate_for(held + core.oscillation(params, 32)[1], gates, conductances)
+
+    # write the corner file and read it back
+    path = folder / f"corner_{corner}.toml"
+    write_corner(path, params)
+    print(f"model.bench: corner file {path}", flush=True)
+    return read_corner(path)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     temperature = float(os.environ["SIGNOFF_TEMP"])
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        blocks, kind = split(netlist)
-        loop = with_ports(netlist, "amp_loop", ["gate"], "wt_loop")
-        (folder / "blocks.spice").write_text(bias_subckt() + "\n" + blocks + "\n" + loop)
-        print(f"model.bench: {kind} osc_core split into its conveyors, ladder and passives", flush=True)
-
-        # simulate the blocks, the ladder and the loss device, one ngspice each
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            blocks_job = pool.submit(measure_blocks, folder)
-            ladder_job = pool.submit(measure_ladder, folder)
-            gate_job = pool.submit(measure_gate, folder, netlist)
-            conveyors, load, rest, zvmid = blocks_job.result()
-            r1, ladder = ladder_job.result()
-            gates, conductances = gate_job.result()
-        print("model.bench: block benches done", flush=True)
-
-        c_ground, coupling, r2, cc = passives(rest)
-        info = {"corner": corner, "netlist": kind, "vdd_v": float(os.environ["SIGNOFF_VDD"]), "temp_c": temperature}
-        params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
-                        zvmid, cc=cc, loss_to_vmid=True, amplitude=AMPLITUDE, info=info)
-
-        # set the loss gate where code 32 needs it, first from the core bench's next stages and vmid_buf
-        gate = gate_for(core.oscillation(params, 32)[1], gates, conductances)
-        for attempt in range(GATE_PASSES):
-            print(f"model.bench: loss gate held at {gate:.4f} V for the running blocks", flush=True)
-
-            # simulate the running blocks with the comparator latched each way
-            with ThreadPoolExecutor(max_workers=2) as pool:
-                jobs = [pool.submit(measure_running, folder, state, gate) for state in (0, 1)]
-                (running0, vmid), (running1, _) = (job.result() for job in jobs)
-            params.running = np.stack([running0, running1])
-            held = float(np.interp(gate, gates, conductances))
-            params.info.update(gate_v=gate, vmid_v=vmid, gate_loss_s=held)
-
-            # move the gate to the loss that the running blocks leave code 32 needing
-            if attempt < GATE_PASSES - 1:
-                gate = gate_for(held + core.oscillation(params, 32)[1], gates, conductances)
-
-        # write the corner file and read it back
-        path = folder / f"corner_{corner}.toml"
-        write_corner(path, params)
-        params = read_corner(path)
-        print(f"model.bench: corner file {path}", flush=True)
-
+        params = corner_params(folder, netlist, corner, float(os.environ["SIGNOFF_VDD"]), temperature)
         table = core.frequencies(params)
         code, hertz = core.nearest_code(params)
         fixture = core.bench_fixture(params)

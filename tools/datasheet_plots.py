@@ -26,19 +26,25 @@ def figure_value(log, name):
     return float(found[-1])
 
 
+def finish(figure, axis, labels, title, out):
+    """Label one plot, draw its grid and legend, and write it."""
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def frequency_against_code(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         found, _ = measure.read_codes(spec / "trimstep" / corner / "codes.txt")
         axis.plot(range(64), [f / 1e6 for f in found], label=corner)
     axis.axhline(8.0, color="grey", linewidth=0.6)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Core frequency against code, trimstep bench, extracted osc_core", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    finish(figure, axis, ("trim code", "frequency (MHz)"),
+           "Core frequency against code, trimstep bench, extracted osc_core", out)
 
 
 def trimmed_drift(spec, out):
@@ -57,13 +63,8 @@ def trimmed_drift(spec, out):
         axis.plot([t for t, _ in row], [f for _, f in row], marker="o", label=f"{supply} V")
     for limit in (8.0 * 0.95, 8.0, 8.0 * 1.05):
         axis.axhline(limit, color="grey", linewidth=0.6)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("frequency (MHz)")
-    axis.set_title("Trimmed frequency, code trimmed at 1.8 V and 27 C, tt, extracted osc_core", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    finish(figure, axis, ("temperature (C)", "frequency (MHz)"),
+           "Trimmed frequency, code trimmed at 1.8 V and 27 C, tt, extracted osc_core", out)
 
 
 def startup_waveform(spec, out):

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402
 from model import bench  # noqa: E402
-from model.netlist import NetlistError, split  # noqa: E402
+from model.netlist import NetlistError  # noqa: E402
 
 TARGET_HZ = 8.0e6
 TRIM_VDD = 1.8
@@ -108,26 +108,14 @@ def model_params(folder, vdd=TRIM_VDD, temp=TRIM_TEMP):
     header = folder / "header.spice"
     header.write_text(trim_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), vdd, temp))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    blocks, kind = split(netlist)
-    (folder / "blocks.spice").write_text(bench.bias_subckt() + "\n" + blocks)
 
     # Run the block benches one after another, so that each run of this bench holds one ngspice.
-    progress(f"model of the {kind} core at {corner}, {vdd} V, {temp} C in {folder}")
+    progress(f"model of the core at {corner}, {vdd} V, {temp} C in {folder}")
     with conditions(header, vdd, temp):
-        conveyors, load, rest, zvmid = bench.measure_blocks(folder)
-        r1, ladder = bench.measure_ladder(folder)
+        params = bench.corner_params(folder, netlist, corner, vdd, temp, workers=1)
     decks = check_decks(folder, header)
     progress(f"model decks {', '.join(decks)} ran at {TRIM_VDD} V and {TRIM_TEMP} C")
-
-    # Write the corner file and read it back
-    c_ground, coupling, r2 = bench.passives(rest)
-    params = model.Params(bench.GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder,
-                          load, zvmid, loss_to_vmid=True, amplitude=bench.AMPLITUDE,
-                          info={"corner": corner, "netlist": kind, "vdd_v": vdd, "temp_c": temp})
-    path = folder / f"corner_{corner}.toml"
-    model.write_corner(path, params)
-    progress(f"corner file {path}")
-    return model.read_corner(path)
+    return params
 
 
 def model_table(params):
@@ -156,7 +144,7 @@ def search(folder, table):
     table_file = folder / "frequencies.txt"
     table_file.write_text("".join(f"{code} {hertz:.6f}\n" for code, hertz in enumerate(table)))
     binary = folder / "trim_tester.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, RTL), str(HARNESS)],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(HARNESS.parent), "-o", str(binary), *map(str, RTL), str(HARNESS)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise TrimError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")

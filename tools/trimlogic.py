@@ -69,7 +69,7 @@ def model_table(folder):
 def simulate(bench, folder, name, figure, plusargs=()):
     """Compile and run one bench; relay its output and return its figure."""
     binary = folder / f"{name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, RTL), str(bench)],
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(bench.parent), "-o", str(binary), *map(str, RTL), str(bench)],
                                  capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise LogicError(f"iverilog failed on {bench.name}:\n{compile_run.stdout}{compile_run.stderr}")
