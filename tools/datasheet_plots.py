@@ -47,16 +47,16 @@ def frequency_against_code(spec, out):
            "Core frequency against code, trimstep bench, extracted osc_core", out)
 
 
-def trimmed_drift(spec, out):
+def trimmed_drift(trim, out):
     points = {}
-    for folder in sorted((spec / "trim").glob("tt_temp_*_vdd_*")):
+    for folder in sorted(trim.glob("tt_temp_*_vdd_*")):
         match = re.fullmatch(r"tt_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
         if not match:
             raise measure.MeasureError(f"{folder}: unexpected folder name")
         temperature, supply = float(match[1]), float(match[2])
         points[(supply, temperature)] = figure_value(folder / "command.log", "f_mhz")
     if not points:
-        raise measure.MeasureError(f"{spec / 'trim'}: no trim points at tt")
+        raise measure.MeasureError(f"{trim}: no trim points at tt")
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for supply in sorted({supply for supply, _ in points}):
         row = sorted((temperature, f) for (v, temperature), f in points.items() if v == supply)
@@ -102,17 +102,19 @@ def duty_waveform(spec, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default=str(ROOT / "build/signoff/weirtrim/spec"), help="spec folder of a whole run")
+    parser.add_argument("--trim", help="trim bench folder, if not the whole run's (default SPEC/trim)")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args()
     spec, out = Path(args.spec), Path(args.out)
+    trim = Path(args.trim) if args.trim else spec / "trim"
 
     # draw each curve from its bench's folder
-    for name, draw in (("datasheet_f_vs_code.png", frequency_against_code),
-                       ("datasheet_trim_drift.png", trimmed_drift),
-                       ("datasheet_startup.png", startup_waveform),
-                       ("datasheet_duty.png", duty_waveform)):
+    for name, draw, folder in (("datasheet_f_vs_code.png", frequency_against_code, spec),
+                               ("datasheet_trim_drift.png", trimmed_drift, trim),
+                               ("datasheet_startup.png", startup_waveform, spec),
+                               ("datasheet_duty.png", duty_waveform, spec)):
         try:
-            draw(spec, out / name)
+            draw(folder, out / name)
         except (measure.MeasureError, OSError, KeyError) as error:
             sys.exit(f"datasheet_plots: {name}: {error}")
         print(f"datasheet_plots: {out / name}")

@@ -14,32 +14,7 @@ module trim_reset_tb;
     logic        load = 1'b0;
     logic [19:0] target_count = 20'd32000;
     logic [15:0] window_length = 16'd4000;
-    logic [5:0]  code;
-    logic [7:0]  sel_hi;
-    logic [7:0]  sel_lo;
-    logic [19:0] count;
-    logic        busy;
-    logic        done;
-    logic        stuck_low;
-    logic        stuck_high;
-
-    trim_search dut (
-        .ref_clk      (ref_clk),
-        .rst_n        (rst_n),
-        .clk          (clk),
-        .start        (start),
-        .load         (load),
-        .target_count (target_count),
-        .window_length(window_length),
-        .code         (code),
-        .sel_hi       (sel_hi),
-        .sel_lo       (sel_lo),
-        .count        (count),
-        .busy         (busy),
-        .done         (done),
-        .stuck_low    (stuck_low),
-        .stuck_high   (stuck_high)
-    );
+    `include "trim_dut.svh"
 
     int reset_failures = 0;
     int checks = 0;

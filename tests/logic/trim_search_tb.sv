@@ -17,52 +17,15 @@ module trim_search_tb;
     logic        load = 1'b0;
     logic [19:0] target_count = '0;
     logic [15:0] window_length = 16'(WINDOW);
-    logic [5:0]  code;
-    logic [7:0]  sel_hi;
-    logic [7:0]  sel_lo;
-    logic [19:0] count;
-    logic        busy;
-    logic        done;
-    logic        stuck_low;
-    logic        stuck_high;
+    `include "trim_dut.svh"
+    `include "trim_table.svh"
 
-    trim_search dut (
-        .ref_clk      (ref_clk),
-        .rst_n        (rst_n),
-        .clk          (clk),
-        .start        (start),
-        .load         (load),
-        .target_count (target_count),
-        .window_length(window_length),
-        .code         (code),
-        .sel_hi       (sel_hi),
-        .sel_lo       (sel_lo),
-        .count        (count),
-        .busy         (busy),
-        .done         (done),
-        .stuck_low    (stuck_low),
-        .stuck_high   (stuck_high)
-    );
-
-    real frequency [0:63];
     int  failures = 0;
     int  searches = 0;
 
     // Tester reference clock
     always #(REF_PERIOD_NS / 2.0) ref_clk = ~ref_clk;
 
-    // Code seen by the ladder, -1 unless each select byte is one-hot
-    function automatic int ladder_code(input logic [7:0] hi, input logic [7:0] lo);
-        int group = -1;
-        int column = -1;
-        for (int i = 0; i < 8; i++) begin
-            if (hi[i] === 1'b1) group = (group == -1) ? i : -2;
-            else if (hi[i] !== 1'b0) group = -2;
-            if (lo[i] === 1'b1) column = (column == -1) ? i : -2;
-            else if (lo[i] !== 1'b0) column = -2;
-        end
-        return (group < 0 || column < 0) ? -1 : 8 * group + column;
-    endfunction
 
     function automatic void fail(input string message);
         failures++;
@@ -71,15 +34,6 @@ module trim_search_tb;
 
     // Oscillator at the table's frequency of the selected code
     int  edge_change = 0;
-    int  bad_select = 0;
-    real period = 125.0;
-
-    always @(sel_hi or sel_lo) begin
-        int selected;
-        selected = ladder_code(sel_hi, sel_lo);
-        if (selected < 0) bad_select++;
-        else period = 1.0e9 / frequency[selected];
-    end
 
     initial begin
         forever begin
@@ -140,28 +94,6 @@ module trim_search_tb;
     end
 
     // Read the model's table
-    task automatic read_table();
-        string path;
-        int    file;
-        int    row;
-        int    code_read;
-        real   hz;
-        if (!$value$plusargs("table=%s", path)) $fatal(1, "trim_search_tb: no +table=FILE given");
-        file = $fopen(path, "r");
-        if (file == 0) $fatal(1, "trim_search_tb: cannot open %s", path);
-        for (row = 0; row < 64; row++) begin
-            if ($fscanf(file, "%d %f\n", code_read, hz) != 2 || code_read != row || hz <= 0.0)
-                $fatal(1, "trim_search_tb: %s row %0d is not 'code f_hz' for code %0d", path, row, row);
-            frequency[row] = hz;
-        end
-        $fclose(file);
-        for (row = 1; row < 64; row++)
-            if (frequency[row] >= frequency[row - 1])
-                $fatal(1, "trim_search_tb: frequency does not fall from code %0d to %0d", row - 1, row);
-        $display("trim_search_tb: table %s, %.4f MHz at code 0 to %.4f MHz at code 63",
-                 path, frequency[0] / 1.0e6, frequency[63] / 1.0e6);
-    endtask
-
     // One search from a target frequency, checked against the table
     task automatic search(input real target_hz, input string label);
         real target;
@@ -231,6 +163,7 @@ module trim_search_tb;
     initial begin
         int c;
         read_table();
+        $display("trim_search_tb: %.4f MHz at code 0 to %.4f MHz at code 63", frequency[0] / 1.0e6, frequency[63] / 1.0e6);
 
         // Reset
         repeat (4) @(negedge ref_clk);

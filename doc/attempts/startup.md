@@ -65,3 +65,11 @@ large orbit (268 to 283 mV at 4 us, gate 1.41 to 1.51 V) and code 63 dies (gate 
 The start level that holds one code lies within a few millivolts, and the loss the core needs moves from 37
 to 85 uS over the codes at tt (trimstep, extracted). Result: missed; the row stays listed with its figures
 from the whole run named in the README.
+
+## Attempt 6
+
+The phase-lead capacitor Cc, the start level made to follow temperature and the code group, the 2 us
+acquisition gear, and the mended start of the loop (document amp_loop, attempts 11 to 13). Run: `signoff
+run signoff/weirtrim.toml`, the whole run named in the README, extracted core. 9 of the 24 start-up runs
+give a figure. Code 0 starts into a large orbit of 246 to 457 mV at every corner, and code 63 stops in most
+samples at tt and ss_cold; the settling times printed lie between 0.86 and 5.67 us. Result: missed.
