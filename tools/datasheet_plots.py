@@ -49,12 +49,17 @@ def frequency_against_code(spec, out):
 
 def trimmed_drift(trim, out):
     points = {}
+    missing = []
     for folder in sorted(trim.glob("tt_temp_*_vdd_*")):
         match = re.fullmatch(r"tt_temp_(-?[\d.]+)_vdd_([\d.]+)", folder.name)
         if not match:
             raise measure.MeasureError(f"{folder}: unexpected folder name")
         temperature, supply = float(match[1]), float(match[2])
-        points[(supply, temperature)] = figure_value(folder / "command.log", "f_mhz")
+        try:
+            points[(supply, temperature)] = figure_value(folder / "command.log", "f_mhz")
+        except measure.MeasureError:
+            # The trim bench prints no frequency where the clock did not settle, so that point is named instead
+            missing.append(f"{supply} V, {temperature:g} C")
     if not points:
         raise measure.MeasureError(f"{trim}: no trim points at tt")
     figure, axis = plt.subplots(figsize=(6, 3.6))
@@ -63,6 +68,8 @@ def trimmed_drift(trim, out):
         axis.plot([t for t, _ in row], [f for _, f in row], marker="o", label=f"{supply} V")
     for limit in (8.0 * 0.95, 8.0, 8.0 * 1.05):
         axis.axhline(limit, color="grey", linewidth=0.6)
+    if missing:
+        axis.text(0.02, 0.04, "no settled clock at " + "; ".join(missing), transform=axis.transAxes, fontsize=7)
     finish(figure, axis, ("temperature (C)", "frequency (MHz)"),
            "Trimmed frequency, code trimmed at 1.8 V and 27 C, tt, extracted osc_core", out)
 
