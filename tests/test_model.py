@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 if not (ROOT / "model" / "__init__.py").exists():
-    # The measurement mutants are tried on a copy that holds tools/ and tests/ alone.
+    # Skip when the tests are copied without the model package beside them.
     pytest.skip("no model package beside these tests", allow_module_level=True)
 sys.path.insert(0, str(ROOT))
 import model  # noqa: E402

@@ -7,14 +7,17 @@ capacitor current conveyors with minimum passive components", sections 4 and 6).
 grounded MIM arrays, and the frequency is set by the grounded resistor R1 alone, so the 6-bit trim moves
 R1 and never the oscillation condition. An amplitude loop holds the sine at n1 near 100 mV through a triode
 loss device at n1 and its matched twin at x1, which takes the loss out of the frequency and the DC point.
-A hysteretic comparator squares the voltage across R2 (x2 - n1) into the clock, and an enable sequence
-presets both capacitors onto the steady orbit. Every circuit is a SPICE subcircuit on the PDK's 1.8 V
+A phase-lead capacitor across R2 cancels most of the conveyors' X lag, so the loss the core needs hardly
+moves with the code. A hysteretic comparator squares the voltage across R2 (x2 - n1) into the clock, and an
+enable sequence presets both capacitors onto the steady orbit. A Python model of the core predicts the
+frequency at every code from block simulations at each corner, and a SystemVerilog search finds the code in
+production (documents Oscillator model, Trim logic and Production trim). Every circuit is a SPICE subcircuit on the PDK's 1.8 V
 devices, cap_mim_m3_1 and res_high_po. The core, osc_core, is drawn with klayout.db and every macro bench
 simulates its extracted netlist.
 
 ```
  ibias --> bias ------------------------- nbias, pbias to every block (ibias opened when en_int is low)
- en -----> enable --> en_int, pre (pre ends 0.3 us after vdd and vmid are ready)
+ en -----> enable --> en_int, pre (pre ends 0.7 us after vdd and vmid are ready)
            vmid_buf --> vmid, vamp, and during pre vpre1 onto n1, vpre2 onto n2
  sel_hi[7:0], sel_lo[7:0] --> r1_ladder --+
   +--------------- osc_core (drawn) ------+---------+
@@ -26,66 +29,79 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the last whole sign-off run, `.ci/run` in a clean clone of this commit, with
+The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 38b9851, with
 osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
-schematics. The weirtrim configuration ended `SIGNOFF OPEN`: every row that failed is on the list of
-open items, signoff/pending, with its reason. The run shows a macro that is not yet working: the core and
-its trim ladder behave as designed, but the amplitude loop's start holds no code for long, so the rows
-that need a settled clock at every code are missed or cannot be measured. At tt code 32 starts at the
-right period but its envelope decays and the clock stops after 4.5 us, so even main_tt, met by the first
-cut, is open.
+schematics. In that run the trim bench stopped with a Python error, so the three trim rows come from
+`signoff sim signoff/weirtrim.toml trim` at each corner on commit f30efed, which mended it. The weirtrim
+configuration ended `SIGNOFF OPEN`: every row that failed is on the list of open items, signoff/pending,
+with its reason, and the three planted faults were caught. The datasheet (doc/datasheet.md) holds the same
+figures with their curves.
+
+The macro runs at tt: code 32 starts on its final period, the trim search on the model's table returns code
+32, and the trimmed clock is within 0.33% of 8.00 MHz with the model within 0.05% of it. What is still open
+is the amplitude loop's start away from code 32 and tt: code 0 enters a large orbit and code 63 stops at
+several corners, which leaves the start-up, duty, supply-current and amplitude-loop rows missed or
+unmeasured (open item amp_loop_start).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_tt | 7.2 to 8.8 MHz | not measured: the clock at code 32 runs at 7.76 MHz from 0.5 to 4.5 us and then stops | tt | open |
-| main_corners | 5.6 to 11.0 MHz | no clock at tt (after 4.5 us) and ss_cold; 7.42 MHz at ff_hot | code 32 | open |
-| trim_corner, trim_vt | -1 to 1%, -5 to 5% | not measured: the search refuses an unsettled clock | every point | open |
-| startup | 4 us | 23 of 24 runs with no settled clock | mismatch samples at every corner | open |
-| duty | 45 to 55% | codes 32 and 63 give no lasting clock except code 32 at ff_hot (60.6%); code 0 63.4 to 69.2% | every corner | open |
-| idd | 450 uA | 414.6 uA at code 0; codes 32 and 63 give no lasting clock | tt | open |
-| ipd | 200 nA | 3.66 nA | ff_hot | met |
-| trim_step | 0.8% | 0.815% (tt 0.770 to 0.779%) | ss_cold | open |
+| main_tt | 7.2 to 8.8 MHz | 8.021 MHz | tt, code 32 | met |
+| main_corners | 5.6 to 11.0 MHz | 5.735 to 8.021 MHz | code 32 | met |
+| trim_corner | -1 to 1% | +0.33% at tt (code 32), +1.84% at ff (code 63, stuck_high), no settled clock at ss (code 3) | 1.8 V, 27 C | open |
+| trim_vt | -5 to 5% | -1.70 to +2.36% at five points, no settled clock at 1.62 V, 85 C | tt, code 32 | open |
+| model_agree | -0.5 to 0.5% | -0.05% at tt, +0.21% at ff, none at ss | 1.8 V, 27 C | open |
+| startup | 4 us | 15 of 24 runs with a code that never settles | mismatch samples at every corner | open |
+| duty | 45 to 55% | 51.0% at tt code 32; code 0 in large orbits at 58.0 to 62.1%; no clock at tt code 63 | every corner | open |
+| idd | 450 uA | 424.6 and 427.0 uA at codes 0 and 32; code 63 gives no clock | tt | open |
+| ipd | 200 nA | 3.58 nA | ff_hot | met |
+| trim_step | 0.8% | 0.781% (core bench); about 0.91% across a group boundary in the running macro (open item running_trim_step) | ss_cold | met |
 | stability | 45 deg | 46.2 deg | ff_hot | met |
 | amp_loop | 30% | not measured: no held envelope before the step | every corner | open |
-| model_agree, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | not built |
-| core_f (osc_core) | 5.6 to 11.0 MHz | 6.44 to 9.98 MHz | ss_cold to ff_hot, code 32, core alone | met |
-| clk_pulse (project) | 40% of a period | 8.2% | ss_cold | open |
-| duty_mismatch (project) | 45 to 55% | not measured | start-up samples | open |
-| amp_mismatch (project) | 85 to 130 mV | 0.0006 to 513 mV | start-up samples | open |
+| logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
+| flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 75.52 ns, 0.092 ns, 0 | routed logic | met |
+| core_f (osc_core) | 5.6 to 11.0 MHz | 6.57 to 10.41 MHz | ss_cold to ff_hot, code 32, core alone | met |
+| clk_pulse (project) | 40% of a period | 39.84% | ff_hot | open |
+| duty_mismatch (project) | 45 to 55% | not measured in 16 of 24 samples | start-up samples | open |
+| amp_mismatch (project) | 85 to 130 mV | 0.0014 to 679 mV | start-up samples | open |
 | vmid_impedance (project) | 50 ohm | 32.4 ohm | ff_hot | met |
 | comparator_offset (project) | 3 mV sigma | 2.54 mV | tt, 30 samples | met |
 | conveyor_ierr, conveyor_vos1, conveyor_vos2 (project) | 1.5 uA, 3 mV, 3 mV sigma | 2.67 uA, 4.02 mV, 5.23 mV | tt, 30 samples | open |
-| thd (stretch) | -40 dBc | -9.8 dBc | ss_cold, code 0 | missed |
-| jitter (stretch) | 50 ps rms | no model yet | | not built |
+| thd (stretch) | -40 dBc | -53.5 to -13.9 dBc | every corner | missed |
+| jitter (stretch) | 50 ps rms | 337 to 411 ps, estimate from .noise | model | missed |
 
 The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in netgen's LVS
-(signoff/osc_core.toml, same run), and its planted fault, a missing via under each ladder tap, is caught by
-LVS. The planted circuit fault of the macro (the ibias input switches of bias tied on) is caught by the ipd
-row. The core's natural frequency at every code, with the loss that the core needs solved with its twin
-matched, comes from the trimstep bench on the extracted core:
+(signoff/osc_core.toml, same commit, SIGNOFF PASS), and its planted fault, a missing via under a ladder
+tap, is caught by LVS. The macro's planted faults are caught by their rows: the ibias input switches of
+bias tied on (ipd), a smaller Miller capacitor in U2 that moves the model's X phase (stability), and a
+sign slip in the search's distance (logic_bench). The core's natural frequency at every code, with the loss
+that the core needs solved with its twin matched, comes from the trimstep bench on the extracted core:
 
 | corner | code 0 (MHz) | code 32 (MHz) | code 63 (MHz) | loss needed (uS) |
 |---|---|---|---|---|
-| tt | 10.20 | 7.97 | 6.27 | 37 to 85 |
-| ss_cold | 8.31 | 6.44 | 5.04 | 30 to 60 |
-| ff_hot | 12.49 | 9.98 | 7.95 | 50 to 134 |
+| tt | 10.48 | 8.19 | 6.45 | 22.3 to 35.5 |
+| ss_cold | 8.40 | 6.57 | 5.17 | 17.0 to 21.3 |
+| ff_hot | 13.24 | 10.41 | 8.24 | 33.0 to 73.1 |
 
-The whole of `.ci/run` took 19 minutes of wall time on 8 cores, of which the weirtrim rows took 896 s
-and osc_core's checks and bench 136 s. Each ngspice run uses one thread, and the time of each bench,
-summed over its runs (`python3 tools/run_record.py`), was:
+The whole weirtrim run took 1295 s for its rows and 131 s for its faults on 7 cores, and osc_core's run 697 s
+on one core. Each ngspice run uses one thread, and the time of each bench, summed over its runs
+(`python3 tools/run_record.py build/signoff/weirtrim/spec`), was in that run:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 17.6 | 401 |
-| ccii_dc | 30 | 0.2 | 1 |
-| clock | 3 | 8.8 | 182 |
-| cmpoffset | 30 | 0.5 | 2 |
-| powerdown | 1 | 0.3 | 17 |
-| pulses | 3 | 4.7 | 104 |
-| stability | 3 | 5.3 | 137 |
-| startup | 24 | 35.6 | 110 |
-| trim | 9 | 9.9 | 77 |
-| trimstep | 3 | 9.2 | 203 |
+| amploop | 3 | 27.5 | 617 |
+| ccii_dc | 30 | 0.1 | 0 |
+| clock | 3 | 13.3 | 272 |
+| cmpoffset | 30 | 0.4 | 1 |
+| model | 3 | 1.9 | 43 |
+| powerdown | 1 | 0.3 | 19 |
+| pulses | 3 | 5.1 | 105 |
+| stability | 3 | 6.6 | 181 |
+| startup | 24 | 51.7 | 155 |
+| trimflow | 1 | 3.3 | 199 |
+| trimlogic | 1 | 2.6 | 154 |
+| trimstep | 3 | 10.6 | 243 |
+
+The trim bench, run again on its own, takes about 3.5 minutes a point on one core, nine points a run.
 
 ## Commands
 

@@ -219,6 +219,13 @@ so its frequency is not the one where the needed loss is real. The model_agree r
 by the model at both codes that can be compared, with +0.99% and +1.02%. Before the running blocks came
 in, the same model bench gave 8.2239 MHz at tt, code 32 (+2.65%).
 
+The trim bench compares the model with the macro on the code that the search returns, over the last 4 us
+of a 10 us run, where the envelope has settled further than in the clock bench's 3 to 6 us window. There
+the model reads -0.05% at tt (code 32, 8.0229 against 8.0268 MHz) and +0.21% at ff, 1.8 V and 27 C (code
+63, 8.1647 against 8.1474 MHz), inside the row's 0.5% (`signoff sim signoff/weirtrim.toml trim` at each
+corner on commit f30efed, extracted core). At ss the macro's clock stops at the searched code 3, so the row
+has no figure there.
+
 ### What the running blocks change
 
 With the core bench's next stages the model needs 31.3 uS of loss at code 32 and vmid barely moves. In the
