@@ -82,8 +82,11 @@ that the core needs solved with its twin matched, comes from the trimstep bench 
 | ss_cold | 8.40 | 6.57 | 5.17 | 17.0 to 21.3 |
 | ff_hot | 13.24 | 10.41 | 8.24 | 33.0 to 73.1 |
 
-The whole weirtrim run took 1295 s for its rows and 131 s for its faults on 7 cores, and osc_core's run 697 s
-on one core. Each ngspice run uses one thread, and the time of each bench, summed over its runs
+The whole of `.ci/run` took 31 min 52 s of wall time on 8 cores in a clean clone of commit 64ca652, with the
+same figures: osc_core's rows 216 s, weirtrim's rows 1407 s and its faults 138 s, the rest being the
+installation, the tests and the mutants. The longest runs are the amploop bench (617 s a corner) and the
+start-up samples (155 s each). In the whole run named above, on 7 cores, weirtrim took 1295 s for its rows
+and 131 s for its faults, and osc_core's run 697 s on one core. Each ngspice run uses one thread, and the time of each bench, summed over its runs
 (`python3 tools/run_record.py build/signoff/weirtrim/spec`), was in that run:
 
 | bench | runs | summed run time (min) | longest run (s) |
