@@ -79,6 +79,15 @@ def test_search_refuses_a_garbled_table(tmp_path):
         trim.search(tmp_path, table)
 
 
+@needs_icarus
+def test_search_harness_that_does_not_compile_refused(tmp_path, monkeypatch):
+    harness = tmp_path / "trim_tester_tb.sv"
+    harness.write_text('module trim_tester_tb;\n    initial $display("result code 20 stuck_low 0 stuck_high 0");\n')
+    monkeypatch.setattr(trim, "HARNESS", harness)
+    with pytest.raises(trim.TrimError, match="iverilog failed"):
+        trim.search(tmp_path / "search", FALLING)
+
+
 def test_result_line_garbled_refused():
     with pytest.raises(trim.TrimError):
         trim.parse_result("result code 20 stuck_low 0\n")

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, corner_vdd, crossings, frequency, read_wrdata, whole_periods
+import icarus
+from measure import MeasureError, corner_vdd, crossings, frequency, read_wrdata, report, whole_periods
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -24,7 +25,6 @@ TRIM_TEMP = 27.0
 RUN_US = 10.0
 WINDOW_US = 4.0
 DRIFT = 0.001
-RTL = [ROOT / "rtl" / "trim_decode.sv", ROOT / "rtl" / "trim_search.sv"]
 HARNESS = ROOT / "tests" / "logic" / "trim_tester_tb.sv"
 
 
@@ -141,19 +141,15 @@ def parse_result(text):
 def search(folder, table):
     """Code and flags that trim_search returns for 8.00 MHz against the table."""
     folder.mkdir(parents=True, exist_ok=True)
-    table_file = folder / "frequencies.txt"
-    table_file.write_text("".join(f"{code} {hertz:.6f}\n" for code, hertz in enumerate(table)))
-    binary = folder / "trim_tester.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(HARNESS.parent), "-o", str(binary), *map(str, RTL), str(HARNESS)],
-                              capture_output=True, text=True)
-    if compiled.returncode:
-        raise TrimError(f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
+    table_file = icarus.write_table(folder / "frequencies.txt", table)
+    try:
+        status, log = icarus.run(HARNESS, folder / "trim_tester.vvp", [f"+table={table_file}"])
+    except icarus.CompileError as error:
+        raise TrimError(f"iverilog failed:\n{error}") from None
 
-    done = subprocess.run(["vvp", "-n", str(binary), f"+table={table_file}"], capture_output=True, text=True)
-    log = done.stdout + done.stderr
     (folder / "search.log").write_text(log)
-    if done.returncode:
-        raise TrimError(f"the search harness stopped with exit code {done.returncode}; see {folder}/search.log")
+    if status:
+        raise TrimError(f"the search harness stopped with exit code {status}; see {folder}/search.log")
     return parse_result(log)
 
 
@@ -221,10 +217,6 @@ def macro_frequency(code, vdd, temp, folder):
     except MeasureError as error:
         raise TrimError(f"the macro's waveform is unreadable: {error}") from None
     return settled_frequency(wave["time"], wave["v(clk)"], vdd / 2, wave["time"][-1])
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():

@@ -8,8 +8,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import icarus
+
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / "trim_decode.sv", ROOT / "rtl" / "trim_search.sv"]
 SEARCH_BENCH = ROOT / "tests" / "logic" / "trim_search_tb.sv"
 RESET_BENCH = ROOT / "tests" / "logic" / "trim_reset_tb.sv"
 CODES = 64
@@ -68,22 +69,14 @@ def model_table(folder):
 
 def simulate(bench, folder, name, figure, plusargs=()):
     """Compile and run one bench; relay its output and return its figure."""
-    binary = folder / f"{name}.vvp"
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(bench.parent), "-o", str(binary), *map(str, RTL), str(bench)],
-                                 capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise LogicError(f"iverilog failed on {bench.name}:\n{compile_run.stdout}{compile_run.stderr}")
+    try:
+        status, output = icarus.run(bench, folder / f"{name}.vvp", plusargs, relay="trimlogic")
+    except icarus.CompileError as error:
+        raise LogicError(f"iverilog failed on {bench.name}:\n{error}") from None
 
-    print(f"trimlogic: running {bench.name}", flush=True)
-    lines = []
-    with subprocess.Popen(["vvp", "-n", str(binary), *plusargs], stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True) as process:
-        for line in process.stdout:
-            lines.append(line)
-            print(line, end="", flush=True)
-    if process.returncode != 0:
-        raise LogicError(f"vvp stopped with exit code {process.returncode} on {bench.name}")
-    values = [int(match.group(1)) for line in lines
+    if status != 0:
+        raise LogicError(f"vvp stopped with exit code {status} on {bench.name}")
+    values = [int(match.group(1)) for line in output.splitlines()
               if (match := re.fullmatch(rf"{figure} = (\d+)", line.strip()))]
     if len(values) != 1:
         raise LogicError(f"{bench.name} printed {len(values)} lines '{figure} = N' instead of one")
@@ -108,8 +101,7 @@ def main():
             table = parse_table(arguments.table.read_text(), str(arguments.table))
         else:
             table = model_table(folder)
-        table_file = folder / "frequencies.txt"
-        table_file.write_text("".join(f"{code} {hertz:.6f}\n" for code, hertz in enumerate(table)))
+        table_file = icarus.write_table(folder / "frequencies.txt", table)
 
         # Search bench
         simulate(SEARCH_BENCH, folder, "trim_search", "failures", [f"+table={table_file}"])

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
+import icarus  # noqa: E402
 import trimlogic  # noqa: E402
 
 
@@ -44,6 +45,18 @@ def test_garbled_table_refused(text):
 def test_rising_table_refused():
     with pytest.raises(trimlogic.LogicError, match="fall"):
         trimlogic.parse_table(table_text(FALLING[::-1]), "case")
+
+
+def test_written_table_read_back(tmp_path):
+    path = icarus.write_table(tmp_path / "frequencies.txt", FALLING)
+    assert trimlogic.parse_table(path.read_text(), str(path)) == pytest.approx(FALLING, abs=1e-6)
+
+
+def test_bench_that_does_not_compile_fails(tmp_path):
+    bench = tmp_path / "broken_tb.sv"
+    bench.write_text("module broken_tb;\n    initial $display(\"failures = 0\");\n")
+    with pytest.raises(trimlogic.LogicError, match="iverilog failed on broken_tb.sv"):
+        trimlogic.simulate(bench, tmp_path, "broken", "failures")
 
 
 def test_search_bench_without_table_fails(tmp_path):
