@@ -55,6 +55,28 @@ xshunt out xgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ sets the local loop's crossover below the pole of gm over 2 pF
 .ends vmid_buf_drive
 
+* Preset flipped voltage follower for n2, 120 uA while rail is up
+.subckt vmid_buf_drive_wide gate x xgate out rail vdd vss pbias
+xsource1 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twelve 10 uA units, above the worst R1 and R2 currents at n2
+xsource2 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource3 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource4 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource5 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource6 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource7 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource8 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource9 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource10 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource11 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource12 x pbias rail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollow1 x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ two copies of the n1 driver's devices, so x sits at the same level
+xfollow2 x gate out vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xshunt1 out xgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshunt2 out xgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcx1 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcx2 x vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends vmid_buf_drive_wide
+
 .subckt vmid_buf vdd vss en_int pre nbias pbias vmid vamp vpre1 vpre2 vmid_s vpre1_s vpre2_s x0 x0_s x1 x1_s x2 x2_s
 
 * enable and preset inverters
@@ -123,11 +145,12 @@ xpre2 vamp_pre fb2 first2 rail2 vdd vss pbias_pre pre_b vmid_buf_stage
 xpre2out gate2 first2 rail2 vdd vss pbias_pre vmid_buf_slice
 xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xrz2 zero2 gate2 vss sky130_fd_pr__res_high_po w=0.5 l=10
-xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive
+xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive_wide
 xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2
-xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the 0.6 uA of the divider
+xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2
+xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the 0.6 uA of the divider
+xsense2p vpre2_s pre_b sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30  $ 2 over 11 pieces, 1 + delta = 11/9
 xf2 f1 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=30
 xg1 fb2 g1 vss sky130_fd_pr__res_high_po w=0.5 l=30
