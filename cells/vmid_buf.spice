@@ -125,7 +125,7 @@ cwire vmid vss 50f
 xpbn pbias pre pbias_pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low resistance, so the slices see pbias as before
 xpbp pbias pre_b pbias_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpboff pbias_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic size
-xvan vamp pre vamp_pre vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvan vamp pre vamp_pre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xvap vamp pre_b vamp_pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preset driver for n1
@@ -138,7 +138,7 @@ xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias_pre vmid_buf_drive
 xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx1off x1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre
-xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only
+xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only
 
 * preset driver for n2, gain 1 + delta from vmid
 xpre2 vamp_pre fb2 first2 rail2 vdd vss pbias_pre pre_b vmid_buf_stage
