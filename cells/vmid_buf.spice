@@ -125,7 +125,7 @@ cwire vmid vss 50f
 xpbn pbias pre pbias_pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low resistance, so the slices see pbias as before
 xpbp pbias pre_b pbias_pre vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpboff pbias_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic size
-xvan vamp pre vamp_pre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xvan vamp pre vamp_pre vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ low Vt, or at ss_cold the inputs' start-up charge leaks into vamp for 0.3 us
 xvap vamp pre_b vamp_pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * preset driver for n1
@@ -138,9 +138,12 @@ xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias_pre vmid_buf_drive
 xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx1off x1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre
-xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only
+xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only, low Vt to pass n1 up to 1 V at ss_cold
 
 * preset driver for n2, gain 1 + delta from vmid
+* U2 copies R2's current back into n2, so n2 looks like -R2 and holds only while this loop keeps control.
+* Its driver sources more than the R1 and R2 currents of the start, and both switches pass at any level of n2,
+* because a sense switch that opens lets the loop push n2 further away and latch there until pre falls.
 xpre2 vamp_pre fb2 first2 rail2 vdd vss pbias_pre pre_b vmid_buf_stage
 xpre2out gate2 first2 rail2 vdd vss pbias_pre vmid_buf_slice
 xcc2 first2 zero2 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
@@ -148,8 +151,8 @@ xrz2 zero2 gate2 vss sky130_fd_pr__res_high_po w=0.5 l=10
 xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive_wide
 xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2
-xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the 0.6 uA of the divider
+xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2, low Vt to source at ss_cold
+xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the 0.6 uA of the divider, the pair has the old single switch's diffusion on n2
 xsense2p vpre2_s pre_b sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30  $ 2 over 11 pieces, 1 + delta = 11/9
 xf2 f1 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=30
