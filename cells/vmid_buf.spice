@@ -137,7 +137,7 @@ xrz1 zero1 gate1 vss sky130_fd_pr__res_high_po w=0.5 l=10
 xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias_pre vmid_buf_drive
 xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx1off x1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre
+xsw1 drive1 pre vpre1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 200 ohm, 3 mV of charge on C1 at the fall of pre, low Vt to pass n1 up to 1 V at ss_cold
 xsense1 vpre1_s pre fb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gate load only, low Vt to pass n1 up to 1 V at ss_cold
 
 * preset driver for n2, gain 1 + delta from vmid
