@@ -132,7 +132,7 @@ xvap vamp pre_b vamp_pre vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * The amplifier senses n1 through its own small switch, so that no gate hangs on n1 after pre.
 xpre1 vamp_pre fb1 first1 rail1 vdd vss pbias_pre pre_b vmid_buf_stage
 xpre1out gate1 first1 rail1 vdd vss pbias_pre vmid_buf_slice
-xcc1 first1 zero1 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xcc1 first1 zero1 sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6  $ 1 pF as in the n2 loop, so both gates slew together from pre and n1 does not drag n2 down through R2
 xrz1 zero1 gate1 vss sky130_fd_pr__res_high_po w=0.5 l=10
 xdrv1 gate1 x1 x1_s drive1 rail1 vdd vss pbias_pre vmid_buf_drive
 xg1off gate1 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
