@@ -152,7 +152,7 @@ xdrv2 gate2 x2 x2_s drive2 rail2 vdd vss pbias_pre vmid_buf_drive_wide
 xg2off gate2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamps, logic size
 xx2off x2 pre_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw2 drive2 pre vpre2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kohm, which damps the preset loop against the negative capacitance that U2 and Cc put on n2, low Vt to source at ss_cold
-xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the 0.6 uA of the divider, the pair has the old single switch's diffusion on n2
+xsense2 vpre2_s pre sense vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the 0.6 uA of the divider, and with its PMOS puts no more diffusion on n2 than one 2 um switch
 xsense2p vpre2_s pre_b sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf1 sense f1 vss sky130_fd_pr__res_high_po w=0.5 l=30  $ 2 over 11 pieces, 1 + delta = 11/9
 xf2 f1 fb2 vss sky130_fd_pr__res_high_po w=0.5 l=30
