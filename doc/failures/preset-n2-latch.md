@@ -36,7 +36,9 @@ vamp and n2 within 1.2 mV of its target. Both stayed within 5 mV from these time
 | ss_cold | 1.01 us | 0.76 us | 0.73 us | 0.72 us |
 
 At ff_hot_low_supply and ss_cold_high_supply, codes 0 and 63, the preset also held, settling by 0.47 and
-0.58 us. The stability bench (`signoff sim signoff/weirtrim.toml stability`, each of tt, ss_cold and ff_hot,
+0.58 us. Mismatch seeds 2, 3 and 4 (tools/ngrun --mismatch) at ss_cold and ff_hot, code 0, held too,
+with static errors at the end of pre of up to 9 mV on n1 and 5 mV on n2, which are the preset amplifiers'
+offsets. The stability bench (`signoff sim signoff/weirtrim.toml stability`, each of tt, ss_cold and ff_hot,
 schematic preset) gave 76.9 to 77.9 degrees for the n2 preset loop, 71.3 to 74.3 degrees for its driver's
 local loop and 75.5 to 79.9 degrees for the n1 preset loop. The row's worst, 46.2 degrees at ff_hot, is a
 conveyor's X loop and did not change. The powerdown bench at ff_hot gave 3.67 nA.
