@@ -54,16 +54,17 @@ xdiv18 tap17 0 0 sky130_fd_pr__res_high_po w=1 l=7
 xcvamp vamp 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * set-point step, logic drivers of 1 kohm with 200 ps edges
-* Each switched kit resistor moves the tap by about 12 mV, which steps the amplitude by about 30%.
+* The switched kit resistors move the tap by about 85 mV up and 45 mV down. The set point is a third of
+* vamp - vmid, so the amplitude steps by about 45% and -33% at tt, and less when cold.
 .param tstep=24u up=1
 vgup gup_d 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {vdd*up})
 rgup gup_d gup 1k
 xswup vamp gup up_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrup vbench up_mid 0 sky130_fd_pr__res_high_po w=0.35 l=900
+xrup vbench up_mid 0 sky130_fd_pr__res_high_po w=0.35 l=120
 vgdn gdn_d 0 pwl(0 0 {tstep} 0 {tstep+0.2n} {vdd*(1-up)})
 rgdn gdn_d gdn 1k
 xswdn vamp gdn dn_mid 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdn dn_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=570
+xrdn dn_mid 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
 
 .control
 set wr_singlescale

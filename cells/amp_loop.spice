@@ -24,31 +24,40 @@ xcoupleprs vmid pre couple vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xccouple couple sense sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1  $ 0.4 pF
 xrsense sense vamp vss sky130_fd_pr__res_high_po w=0.35 l=508  $ 500 kohm, high-pass at 0.8 MHz, no DC from vamp
 * Tie sense to vamp during pre. The high-pass alone keeps the kick of the vmid ramp for about 0.2 us after pre.
-xsensepre sense pre vamp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdet vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 17 fingers against 3 set the detector's own shift, about 100 mV of swing at n1
+xsensepre sense pre vamp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ low Vt, since vmid's rise lifts sense near 1 V, where a regular switch is off when slow and cold
+xpdet vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 6 fingers, so the gate loads the 0.4 pF coupling by about 10%
 xpdet1 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet2 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet3 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet4 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdet5 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet6 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet7 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet8 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet9 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet10 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet11 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet12 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet13 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet14 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet15 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdet16 vss sense hold_det hold_det sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same finger as the detector, narrow lvt devices differ in Vt
-xpref1 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref2 vss vmid hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to the detector, same fingers and load
+xpref1 vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref2 vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref3 vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref4 vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpref5 vss vset hold_ref hold_ref sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpldet hold_det plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 uA, detector pole near 0.6 MHz
 xplref hold_ref plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xchdet hold_det vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
-xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4  $ 3/17 of the detector's, so both holds fall alike after pre
+xchref hold_ref vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+
+* set point
+* The reference follower sits a third of vamp - vmid below the detector's DC level, about 33 mV, the shift
+* that a valley of about 115 mV makes on the detector at tt. Both sides are alike, so the set point is a
+* resistor ratio and does not move with the followers' threshold.
+xrset0 vamp set1 vss sky130_fd_pr__res_high_po w=0.35 l=508  $ 500 kohm pieces, 16 nA from vmid_buf's tap
+xrset1 set1 set2 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset2 set2 set3 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset3 set3 vset vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset4 vset set4 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset5 set4 set5 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset6 set5 set6 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset7 set6 set7 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset8 set7 set8 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset9 set8 set9 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset10 set9 set10 vss sky130_fd_pr__res_high_po w=0.35 l=508
+xrset11 set10 vmid vss sky130_fd_pr__res_high_po w=0.35 l=508
 
 * equalize and charge the hold nodes during pre
 * The 0.2 uA loads alone take microseconds to lift the hold and filter plates, which leaves the OTA inputs
@@ -110,12 +119,12 @@ xbnoff bn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 
 * integrating OTA
 * The pair is degenerated so that it stays linear over the detector's whole range, and its output current is
-* bounded at twice the cell current. Its tails stay on during pre, where the equalized holds give it no input,
+* bounded at the cell current. Its tails stay on during pre, where the equalized holds give it no input,
 * so that its mirror is settled when pre falls.
 xotaon tailgate en_int bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xotaoff tailgate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtailref srcref tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one cell current a side
-xtaildet srcdet tailgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailref srcref tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the cell current a side, since a ratio error between the sides reaches the input times I R
+xtaildet srcdet tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinref mirror filt_ref srcref vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, large area for offset
 xindet gate filt_det srcdet vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrdeg0 srcref deg1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 19 units
@@ -145,12 +154,17 @@ xtcharge tramp plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244
 xtpre tramp pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtoff tramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xctimer tramp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, about 2 us
-xtinvp fast tramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtinvn fast tramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtinvp fast_drive tramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtinvn fast_drive tramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Let the switch's gate fall over about a microsecond. An abrupt end leaves the gear's proportional share of the
+* OTA current on the gate as a step, which kicks a start that is still far from the set point the wrong way.
+xrfast fast_drive fast vss sky130_fd_pr__res_high_po w=0.35 l=1016  $ 1 Mohm with 1 pF
+xcfast fast vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xfastpre fast pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ full gate from the fall of pre
 xfast deg2 fast deg17 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ shorts 15 of 19 pieces, about four times the gm
 
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, for the gate ceiling
-xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt, so the diode leaves the pair its headroom when slow and cold
+xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * integrator with series-R zero
 * The start OTA charges Ci through the bypass during pre, so the bypass must pass tens of uA with little drop.
@@ -160,8 +174,8 @@ xrzero2 zres2 zres3 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrzero3 zres3 zres4 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrzero4 zres4 zero vss sky130_fd_pr__res_high_po w=0.35 l=101
 xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, zero near 27 kHz for margin at the lowest-gain corner
-xbypn gate pre zero vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbypp gate pre_b zero vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1 kohm near a 1.4 V gate, where the nfet is nearly off
+xbypn gate pre zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low Vt pair, so the bypass conducts over the whole ramp when slow and cold
+xbypp gate pre_b zero vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * loss device with half of n1 on its gate, and its twin on x1
 xcupper couple gate sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7  $ ratio set for zero mean loss current
@@ -173,22 +187,22 @@ xtwin x1 gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=
 xgateoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica start level, on during pre
-xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.85 uA PTAT, so the start loss rises with temperature
-* The loss that the extracted core needs still falls from code 0 to code 63, so each group of eight codes adds
-* its own slice to the replica's current, up to half of it at code 0.
-xprslice0 rslice0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.42 uA at code 0, 0.07 uA fewer each group
+xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.15 uA PTAT, the start at code 63
+* The gate that the extracted core needs in the running macro rises by about 55 mV from code 63 to code 32 at tt
+* and little further to code 0, so each group of eight codes adds its own slice to the replica's current.
+xprslice0 rslice0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=2.35 ad=1.363 as=1.363 pd=9.98 ps=9.98  $ 2 uA at code 0, where the core enters the large orbit below its need
 xprsel0 rsrc_drain sel_hi0 rslice0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice1 rslice1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.72 l=2 ad=0.209 as=0.209 pd=2.02 ps=2.02
+xprslice1 rslice1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ 0.72 uA up to code 39, none at code 63
 xprsel1 rsrc_drain sel_hi1 rslice1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice2 rslice2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xprslice2 rslice2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xprsel2 rsrc_drain sel_hi2 rslice2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice3 rslice3 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.48 l=2 ad=0.139 as=0.139 pd=1.54 ps=1.54
+xprslice3 rslice3 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
 xprsel3 rsrc_drain sel_hi3 rslice3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice4 rslice4 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.33 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice4 rslice4 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.67 l=2.35 ad=0.484 as=0.484 pd=3.92 ps=3.92
 xprsel4 rsrc_drain sel_hi4 rslice4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice5 rslice5 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice5 rslice5 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=2.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xprsel5 rsrc_drain sel_hi5 rslice5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice6 rslice6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice6 rslice6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.56 l=2.35 ad=0.162 as=0.162 pd=1.7 ps=1.7
 xprsel6 rsrc_drain sel_hi6 rslice6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswdrain replica_drain pre rsrc_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ nfet, since a pfet at 0.6 V turns off when slow and cold
 xprtop rsrc_top plow vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -196,18 +210,28 @@ xswtop replica_top pre rsrc_top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xreplica replica_drain gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreplica1 replica_drain gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Two loss devices in triode carry the bias cell's PTAT current at the drop that ibias's current makes on the
-* resistor. The resistor is set from the gate that the codes need at tt; with Cc the need hardly moves with the
-* code, but the fast, hot corner still needs about 0.1 V more than this level gives.
+* resistor. The currents are set from the gate that codes 0, 32 and 63 need at tt. The fast, hot corner needs
+* 60 to 120 mV more than this level gives.
 xrreplica replica_top vmid vss sky130_fd_pr__res_high_po w=1 l=372  $ 120 kohm
+
+* level shift of the replica nodes
+* The replica nodes sit about 0.14 V above vmid, below the start pair's common-mode range when slow and cold,
+* where its tail fell into triode and the gate ramped too slowly to finish within pre.
+xlsdsrc lsd_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 2 uA
+xlsdsw ls_drain pre_b lsd_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlsd vss replica_drain ls_drain ls_drain sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ small, so the replica nodes keep their poles far above the start loop
+xlstsrc lst_src pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xlstsw ls_top pre_b lst_src vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xlst vss replica_top ls_top ls_top sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start OTA
 * Switch the tail on its drain side. A source switch lets the tail's source rise at the end of pre and kicks nbias.
 xstail stail_sw nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 120 uA during pre only, settles Ci within pre
 xstailsw stail pre stail_sw vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsindrain smirror replica_drain stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ small, so the replica nodes keep their poles far above the start loop
-xsintop sout replica_top stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ wide for headroom up to a 1.5 V gate
-xsmirout sout smirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsindrain smirror ls_drain stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsintop sout ls_top stail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsmirror smirror smirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ low Vt and wide, so the diode leaves the pair its range when slow and cold and the output reaches a 1.5 V gate
+xsmirout sout smirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * Release the gate through a small switch. The wide output device alone kicks the gate by about 60 mV as its tail turns off.
 xsout gate pre_b sout vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -226,3 +226,62 @@ during pre). Run: `signoff sim signoff/weirtrim.toml clock --corner tt`, extract
 code 32 started at 8.3 MHz but every code entered the large orbit by 2 to 5 us (288 to 310 mV), because
 the start level had been set with the coupling in place. Result: taken back; the coupling stays and is
 listed in signoff/pending (item vmid_coupling).
+
+## Attempt 15
+
+The detector's set point was found near zero swing (design failure note on it): the reference follower had 3
+fingers on vmid against the detector's 17 on vamp, and the two offsets of about 100 mV cancelled. Both
+followers are now alike (6 fingers, the same load and hold), and the reference sits on a tap of a resistor
+string from vamp down to vmid. Runs: copies of benches/blocks/macro_diag.sp at codes 32 and 63, tools/ngrun,
+tt, 8 us, extracted core. Before: code 63 held at 16 mV and code 32 at 54 to 69 mV, and a dead core was pulled
+back at about 0.3 mV/us of gate. After (tap at 3/10): code 32 at 112 to 121 mV, code 63 at 103 to 110 mV, and
+-43 mV of error with the core dead at ss_cold, against about -7 mV before. The amploop bench's step resistors
+were shortened so that the same switched divider still steps the set point by about 30%. Result: the loop
+holds an amplitude in the window at tt; the start is attempt 16.
+
+## Attempt 16
+
+The gate that the core needs was scanned with the loss gate forced through the integrator node and both OTAs
+off (copies of the macro deck, 5 us, tools/ngrun, extracted core): about 1.233 V at code 32 and 1.179 V at
+code 63 at tt, 1.167 V and 1.14 V at ss_cold, and 1.39 V and 1.265 V at ff_hot. The start level at tt was
+1.242 V at code 32 and 1.220 V at code 63. The slices were made four times larger and the base current cut
+from 0.85 to 0.31 uA, so that code 63 starts near its need. Same runs as attempt 15, tt: codes 32 and 63 hold
+at 100 to 108 mV and 94 to 102 mV from the fall of pre, with the clock within 0.1% of its final period from
+the first microsecond. ss_cold and ff_hot still start below their need, and code 0 latched in the preset at
+every corner (vmid_buf, design failure note on the n2 preset latch). Result: met at tt for codes 32 and 63.
+
+## Attempt 17
+
+A conductance replica: the replica's drop cut to 50 mV and its current raised to twice the loss device's
+conductance times that drop, so that threshold, body effect and mobility are the loss device's own and the
+start follows the conductance as T/R^2. Two pfet followers lifted the replica nodes into the start pair's
+range. Same runs at tt, ss_cold and ff_hot, codes 32 and 63. At tt the start lay 78 and 91 mV above the need,
+ff_hot code 32 landed on its need but code 63 lay 65 mV above it, and at ss_cold the start loop did not
+settle (gate 0.25 V at the fall of pre). Result: taken back.
+
+## Attempt 18
+
+At ss_cold three faults of the start were found and mended (design failure notes on the integrator's
+precharge, the OTA's mirror headroom and the n2 preset latch): Ci lagged the gate by about 100 mV when pre
+fell, the integrating OTA balanced with 40 mV between its inputs, and the preset of n2 latched. The set
+point tap moved to a third of vamp - vmid, because the mended OTA's offset moved the amplitude. Same runs at
+tt and ss_cold, codes 32 and 63: tt 91 to 117 mV and 92 to 122 mV, ss_cold 83 to 101 mV and 55 to 93 mV,
+with code 63 at ss_cold still creeping down at 8 us. Result: codes 32 and 63 run at tt and ss_cold.
+
+## Attempt 19
+
+The acquisition gear's end was found to kick the gate: the OTA current that the gear's gain drives through the
+zero resistor disappears at once when the gear ends, so a start that is still below its set point is pushed
+the wrong way. A gear switch whose gate fell as a linear ramp from the fall of pre weakened the gear at
+ss_cold, where the switch needs its full gate, and code 63 there decayed to 40 mV (taken back). The kept
+form holds the full gate for about 2 us and lets it fall through 1 Mohm and 1 pF. Result: no amplitude figure
+of its own; it is part of attempt 20.
+
+## Attempt 20
+
+At ss_cold the start OTA's tail sat at about 60 mV, because the replica nodes lie only about 0.14 V above
+vmid, so the gate ramped at about 1.8 V/us and only just reached the start level before pre fell. Two pfet
+followers now lift the replica nodes into the start pair's range, and the start mirror is low-Vt so that its
+diode leaves the pair room at -40 C. Same runs, codes 0, 32 and 63 (ff_hot 32 and 63): the start loop settles
+0.4 us before pre falls at ss_cold. Longer devices in the start pair and mirror (l=2) put the pair out of
+range again at ss_cold and were taken back. Figures at 8 us follow in the whole run named in the README.
