@@ -58,6 +58,9 @@ xrset8 set7 set8 vss sky130_fd_pr__res_high_po w=0.35 l=508
 xrset9 set8 set9 vss sky130_fd_pr__res_high_po w=0.35 l=508
 xrset10 set9 set10 vss sky130_fd_pr__res_high_po w=0.35 l=508
 xrset11 set10 vmid vss sky130_fd_pr__res_high_po w=0.35 l=508
+* Codes 0 to 7 short one piece above the tap, which lowers the set point by about a fifth. At code 0 U1's X
+* stage runs near its current limit, and the full set point lets the swing grow into the large orbit.
+xsetlow vset sel_hi0 set3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 10 kohm on, against 500 kohm pieces
 
 * equalize and charge the hold nodes during pre
 * The 0.2 uA loads alone take microseconds to lift the hold and filter plates, which leaves the OTA inputs

@@ -339,3 +339,32 @@ corner and the code, and a faster loop for the first microseconds), so they are 
      - M
      - The boost ends 0.15 us after the enable's settle output falls.
      - startup at every corner, whole run.
+   * - H6
+     - The amplitude set point lay near zero swing: the reference follower (3 fingers on vmid) sat 108 mV
+       above the detector (17 fingers on vamp) against vamp - vmid of 99 mV, so code 63 held at 16 mV and a
+       dead core was pulled back at about 0.3 mV/us of gate.
+     - S
+     - Alike detector and reference (6 fingers each), the reference on a tap a third of the way from vamp
+       down to vmid.
+     - startup (row amp_mismatch) and clock at every corner, whole run; the document amp_loop, attempt 15.
+   * - H7
+     - The preset of n2 latched at ss_cold and ff_hot (n2 at 1.43 V or 0.29 V when pre fell), because U2
+       makes n2 a negative resistance of about -R2 and the n2 driver's switches and current gave out.
+     - S
+     - Low-Vt preset and sense switches, an n2 driver of twice the current, n1's preset loop slowed to n2's.
+     - startup's n1 and n2 errors at the fall of pre, every corner and sample, whole run.
+   * - H8
+     - At ss_cold the integrator's capacitor lagged the gate by about 100 mV when pre fell, the integrating
+       OTA balanced with about 40 mV between its inputs, and the start OTA's tail sat at 60 mV, so the start
+       level was lost in the first microsecond.
+     - S
+     - A low-Vt bypass, a low-Vt mirror in both OTAs, and pfet followers that lift the replica nodes into
+       the start pair's range.
+     - startup's loss gate at the fall of pre and at 4 us, every corner, whole run; the document amp_loop,
+       attempts 18 and 20.
+   * - H9
+     - The end of the acquisition gear stepped the gate by the gear's share of the OTA current through the
+       zero resistor, which kicked a start still below its set point the wrong way.
+     - M
+     - The gear switch's gate falls through 1 Mohm and 1 pF instead of at once.
+     - startup at every corner, whole run; the document amp_loop, attempt 19.
