@@ -285,3 +285,16 @@ followers now lift the replica nodes into the start pair's range, and the start 
 diode leaves the pair room at -40 C. Same runs, codes 0, 32 and 63 (ff_hot 32 and 63): the start loop settles
 0.4 us before pre falls at ss_cold. Longer devices in the start pair and mirror (l=2) put the pair out of
 range again at ss_cold and were taken back. Figures at 8 us follow in the whole run named in the README.
+
+## Attempt 21
+
+At tt code 0 entered the large orbit: U1's X stage runs near its current limit there (R1 about 5.3 kohm), so
+the full set point let the swing grow past the small orbit. A switch on sel_hi0 now shorts one 500 kohm piece
+of the set-point string above the tap, which lowers the set point of codes 0 to 7 by about a fifth. Run:
+`signoff sim signoff/weirtrim.toml clock --corner C` at tt, ss_cold and ff_hot, extracted core, 6 us. tt:
+code 0 runs in the small orbit at 74.3 mV and 10.44 MHz (it was 280 mV and 8.35 MHz), code 32 at 115.0 mV
+and code 63 at 128.4 mV, duty 50.04 to 50.20%, idd 426.7 to 427.3 uA. ss_cold: unchanged, code 0 gives no
+clock, code 32 runs at 101.9 mV and code 63 at 70.0 mV. ff_hot: unchanged, every code in the large orbit
+(305 to 330 mV, duty 52.2 to 61.8%). The search for the cause at ss_cold found the replica's slices cut off
+(design failure note on the replica slices at ss_cold). Result: tt holds every code in the small orbit; the
+row stays listed for ss_cold and ff_hot with the figures of the whole run named in the README.
