@@ -29,82 +29,77 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 38b9851, with
+The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 520583d, with
 osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
-schematics. In that run the trim bench stopped with a Python error, so the three trim rows come from
-`signoff sim signoff/weirtrim.toml trim` at each corner on commit f30efed, which mended it. The weirtrim
-configuration ended `SIGNOFF OPEN`: every row that failed is on the list of open items, signoff/pending,
-with its reason, and the three planted faults were caught. The datasheet (doc/datasheet.md) holds the same
-figures with their curves.
+schematics. The weirtrim configuration ended `SIGNOFF OPEN`: every row that failed is on the list of open
+items, signoff/pending, with its reason, and the three planted faults were caught. The datasheet
+(doc/datasheet.md) holds the same figures with their curves.
 
-The macro runs at tt: code 32 starts on its final period, the trim search on the model's table returns code
-32, and the trimmed clock is within 0.33% of 8.00 MHz with the model within 0.05% of it. What is still open
-is the amplitude loop's start away from code 32 and tt: code 0 enters a large orbit and code 63 stops at
-several corners, which leaves the start-up, duty, supply-current and amplitude-loop rows missed or
-unmeasured (open item amp_loop_start).
+The macro runs at tt: the clock bench holds codes 0, 32 and 63 in the small orbit (74, 115 and 128 mV at
+n1) with 50.04 to 50.20% duty and 427 uA, the trim search on the model's table returns code 33, and the
+trimmed clock is within 0.35% of 8.00 MHz with the model within 0.13% of it. What is still open is the
+amplitude loop's start away from tt's nominal sample: code 0 stops at ss_cold, every code runs in a large
+orbit at ff_hot, and in the mismatch samples some codes stop or orbit, which leaves the start-up, duty,
+amplitude-loop and trim rows missed or unmeasured there (open item amp_loop_start).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_tt | 7.2 to 8.8 MHz | 8.021 MHz | tt, code 32 | met |
-| main_corners | 5.6 to 11.0 MHz | 5.735 to 8.021 MHz | code 32 | met |
-| trim_corner | -1 to 1% | +0.33% at tt (code 32), +1.84% at ff (code 63, stuck_high), no settled clock at ss (code 3) | 1.8 V, 27 C | open |
-| trim_vt | -5 to 5% | -1.70 to +2.36% at five points, no settled clock at 1.62 V, 85 C | tt, code 32 | open |
-| model_agree | -0.5 to 0.5% | -0.05% at tt, +0.21% at ff, none at ss | 1.8 V, 27 C | open |
-| startup | 4 us | 15 of 24 runs with a code that never settles | mismatch samples at every corner | open |
-| duty | 45 to 55% | 51.0% at tt code 32; code 0 in large orbits at 58.0 to 62.1%; no clock at tt code 63 | every corner | open |
-| idd | 450 uA | 424.6 and 427.0 uA at codes 0 and 32; code 63 gives no clock | tt | open |
-| ipd | 200 nA | 3.58 nA | ff_hot | met |
-| trim_step | 0.8% | 0.781% (core bench); about 0.91% across a group boundary in the running macro (open item running_trim_step) | ss_cold | met |
+| main_tt | 7.2 to 8.8 MHz | 8.035 MHz | tt, code 32 | met |
+| main_corners | 5.6 to 11.0 MHz | 6.436 to 8.135 MHz | code 32 | met |
+| trim_corner | -1 to 1% | -0.35% at tt (code 33); no settled clock at ff (code 63, stuck_high) and at ss (code 4) | 1.8 V, 27 C | open |
+| trim_vt | -5 to 5% | -2.92 to +1.14% at five points; no settled clock at 1.98 V, -40 C | tt, code 33 | open |
+| model_agree | -0.5 to 0.5% | +0.13% at tt; none at ss and ff | 1.8 V, 27 C | open |
+| startup | 4 us | 12 of 24 runs with a code that never settles; 0.70 to 6.91 us where both settle | mismatch samples at every corner | open |
+| duty | 45 to 55% | 50.04 to 50.20% at tt; 50.20 and 50.34% at ss_cold codes 32 and 63, no clock at code 0; 52.2 to 61.8% at ff_hot | every corner | open |
+| idd | 450 uA | 426.7 to 427.3 uA | tt, codes 0, 32 and 63 | met |
+| ipd | 200 nA | 68.2 nA | ff_hot | met |
+| trim_step | 0.8% | 0.786% (core bench) | ss_cold | met |
 | stability | 45 deg | 46.2 deg | ff_hot | met |
-| amp_loop | 30% | not measured: no held envelope before the step | every corner | open |
+| amp_loop | 30% | 11.6% at tt, 0.16% at ss_cold; ff_hot refused (no held envelope before the step) | every corner | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 75.52 ns, 0.092 ns, 0 | routed logic | met |
-| core_f (osc_core) | 5.6 to 11.0 MHz | 6.57 to 10.41 MHz | ss_cold to ff_hot, code 32, core alone | met |
-| clk_pulse (project) | 40% of a period | 39.84% | ff_hot | open |
-| duty_mismatch (project) | 45 to 55% | not measured in 16 of 24 samples | start-up samples | open |
-| amp_mismatch (project) | 85 to 130 mV | 0.0014 to 679 mV | start-up samples | open |
+| core_f (osc_core) | 5.6 to 11.0 MHz | 6.59 to 10.46 MHz | ss_cold to ff_hot, code 32, core alone | met |
+| clk_pulse (project) | 40% of a period | 39.52% | ff_hot | open |
+| duty_mismatch (project) | 45 to 55% | 33.2 to 63.1%, not measured in 9 of 24 samples | start-up samples | open |
+| amp_mismatch (project) | 85 to 130 mV | 0.014 to 508 mV | start-up samples | open |
 | vmid_impedance (project) | 50 ohm | 32.4 ohm | ff_hot | met |
 | comparator_offset (project) | 3 mV sigma | 2.54 mV | tt, 30 samples | met |
 | conveyor_ierr, conveyor_vos1, conveyor_vos2 (project) | 1.5 uA, 3 mV, 3 mV sigma | 2.67 uA, 4.02 mV, 5.23 mV | tt, 30 samples | open |
-| thd (stretch) | -40 dBc | -53.5 to -13.9 dBc | every corner | missed |
-| jitter (stretch) | 50 ps rms | 337 to 411 ps, estimate from .noise | model | missed |
+| thd (stretch) | -40 dBc | -49.2 to -15.1 dBc | every corner | missed |
+| jitter (stretch) | 50 ps rms | 336 to 411 ps, estimate from .noise | model | missed |
 
 The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in netgen's LVS
-(signoff/osc_core.toml, same commit, SIGNOFF PASS), and its planted fault, a missing via under a ladder
-tap, is caught by LVS. The macro's planted faults are caught by their rows: the ibias input switches of
-bias tied on (ipd), a smaller Miller capacitor in U2 that moves the model's X phase (stability), and a
-sign slip in the search's distance (logic_bench). The core's natural frequency at every code, with the loss
-that the core needs solved with its twin matched, comes from the trimstep bench on the extracted core:
+(`signoff run signoff/osc_core.toml` on commit 520583d, SIGNOFF PASS, 179 s for its row), and its planted
+fault, a missing via under a ladder tap, is caught by LVS. The macro's planted faults are caught by their rows: the ibias input switches of bias tied on
+(ipd), a smaller Miller capacitor in U2 that moves the model's X phase (stability), and a sign slip in the
+search's distance (logic_bench). The core's natural frequency at every code, with the loss that the core
+needs solved with its twin matched, comes from the trimstep bench on the extracted core (same whole run):
 
 | corner | code 0 (MHz) | code 32 (MHz) | code 63 (MHz) | loss needed (uS) |
 |---|---|---|---|---|
-| tt | 10.48 | 8.19 | 6.45 | 22.3 to 35.5 |
-| ss_cold | 8.40 | 6.57 | 5.17 | 17.0 to 21.3 |
-| ff_hot | 13.24 | 10.41 | 8.24 | 33.0 to 73.1 |
+| tt | 10.53 | 8.22 | 6.46 | 19.8 to 32.6 |
+| ss_cold | 8.43 | 6.59 | 5.18 | 15.2 to 19.4 |
+| ff_hot | 13.32 | 10.46 | 8.26 | 29.5 to 69.0 |
 
-The whole of `.ci/run` took 31 min 52 s of wall time on 8 cores in a clean clone of commit 64ca652, with the
-same figures: osc_core's rows 216 s, weirtrim's rows 1407 s and its faults 138 s, the rest being the
-installation, the tests and the mutants. The longest runs are the amploop bench (617 s a corner) and the
-start-up samples (155 s each). In the whole run named above, on 7 cores, weirtrim took 1295 s for its rows
-and 131 s for its faults, and osc_core's run 697 s on one core. Each ngspice run uses one thread, and the time of each bench, summed over its runs
-(`python3 tools/run_record.py build/signoff/weirtrim/spec`), was in that run:
+CIRUN In the whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
+run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
+build/signoff/weirtrim/spec`), was in that run:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 27.5 | 617 |
-| ccii_dc | 30 | 0.1 | 0 |
-| clock | 3 | 13.3 | 272 |
-| cmpoffset | 30 | 0.4 | 1 |
-| model | 3 | 1.9 | 43 |
-| powerdown | 1 | 0.3 | 19 |
-| pulses | 3 | 5.1 | 105 |
-| stability | 3 | 6.6 | 181 |
-| startup | 24 | 51.7 | 155 |
-| trimflow | 1 | 3.3 | 199 |
-| trimlogic | 1 | 2.6 | 154 |
-| trimstep | 3 | 10.6 | 243 |
-
-The trim bench, run again on its own, takes about 3.5 minutes a point on one core, nine points a run.
+| amploop | 3 | 30.7 | 650 |
+| ccii_dc | 30 | 0.3 | 1 |
+| clock | 3 | 9.9 | 208 |
+| cmpoffset | 30 | 0.6 | 2 |
+| model | 3 | 2.5 | 56 |
+| powerdown | 1 | 0.2 | 14 |
+| pulses | 3 | 5.5 | 112 |
+| stability | 3 | 4.2 | 114 |
+| startup | 24 | 39.3 | 120 |
+| trim | 9 | 31.8 | 241 |
+| trimflow | 1 | 3.6 | 218 |
+| trimlogic | 1 | 3.1 | 183 |
+| trimstep | 3 | 9.2 | 213 |
 
 ## Commands
 

@@ -224,7 +224,9 @@ of a 10 us run, where the envelope has settled further than in the clock bench's
 the model reads -0.05% at tt (code 32, 8.0229 against 8.0268 MHz) and +0.21% at ff, 1.8 V and 27 C (code
 63, 8.1647 against 8.1474 MHz), inside the row's 0.5% (`signoff sim signoff/weirtrim.toml trim` at each
 corner on commit f30efed, extracted core). At ss the macro's clock stops at the searched code 3, so the row
-has no figure there.
+has no figure there. In the whole run of commit 520583d named in the README, after the amplitude loop's later changes,
+the model reads +0.13% at tt (code 33, 7.9818 against 7.9717 MHz), and neither ff (code 63) nor ss (code 4)
+gives a settled clock in the macro, so the row has no figure at either.
 
 ### What the running blocks change
 

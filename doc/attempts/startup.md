@@ -73,3 +73,15 @@ acquisition gear, and the mended start of the loop (document amp_loop, attempts 
 run signoff/weirtrim.toml`, the whole run named in the README, extracted core. 9 of the 24 start-up runs
 give a figure. Code 0 starts into a large orbit of 246 to 457 mV at every corner, and code 63 stops in most
 samples at tt and ss_cold; the settling times printed lie between 0.86 and 5.67 us. Result: missed.
+
+## Attempt 7
+
+The amplitude loop's set point on a resistor tap, the start level per code group, the mended precharge, OTA
+mirror and n2 preset, and the lower set point of codes 0 to 7 (document amp_loop, attempts 15 to 21). Run:
+`signoff run signoff/weirtrim.toml`, the whole run of commit 520583d named in the README, extracted core. 12
+of the 24 start-up runs give a figure, against 9 in attempt 6, with settling times of 0.70 to 6.91 us. At
+tt, samples 1, 2, 4, 5 and 8 start code 63 in 0.82 to 0.98 us, but code 0 enters a large orbit of 237 to
+273 mV in four of them, and samples 3, 6 and 7 stop at both codes. At ss_cold samples 1, 3, 6 and 7 stop at
+both codes. At ff_hot code 0 runs in a large orbit of 286 to 316 mV in every sample. The nominal sample at tt
+holds every code in the small orbit (clock bench of the same run), so what is left is the spread of the loss
+the core needs between samples and corners (items amp_loop_start and alpha_matching). Result: missed.
