@@ -81,7 +81,7 @@ needs solved with its twin matched, comes from the trimstep bench on the extract
 | ss_cold | 8.43 | 6.59 | 5.18 | 15.2 to 19.4 |
 | ff_hot | 13.32 | 10.46 | 8.26 | 29.5 to 69.0 |
 
-CIRUN In the whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
+In the whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
 run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
 build/signoff/weirtrim/spec`), was in that run:
 
