@@ -81,7 +81,11 @@ needs solved with its twin matched, comes from the trimstep bench on the extract
 | ss_cold | 8.43 | 6.59 | 5.18 | 15.2 to 19.4 |
 | ff_hot | 13.32 | 10.46 | 8.26 | 29.5 to 69.0 |
 
-In the whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
+The whole of `.ci/run` took 27 min 45 s of wall time on 8 cores in a clean clone of commit 9a33c90 with an
+empty HOME, and ended green with the same figures: osc_core's row 190 s, weirtrim's rows 1164 s and its
+faults 162 s, the rest being the installation, the 115 tests and the 17 mutants of the measurement code (all
+caught). The longest runs are the amploop bench (650 s a corner) and the trim bench (241 s a point). In the
+whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
 run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
 build/signoff/weirtrim/spec`), was in that run:
 
