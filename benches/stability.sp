@@ -61,12 +61,18 @@ xr1 u1x mid06 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
 vz1 u1z 0 0.6
 
-* U2 into R2 and C1, loop broken at its sense pin
+* U2 with osc_core's load on x2, loop broken at its sense pin: R2 into C1, the phase-lead Cc from n1
+* back to x2 through Rs, the comparator on x2 and n1 with its clock load, and the wiring on x2
 vy2 u2y 0 0.6 ac 0
 xu2 u2y u2x u2xs u2z vdd 0 nbias pbias ccii_p
 vbrk2 u2xs u2x 0 ac 0
 xr2 u2x u2n1 0 r2_pieces
-xc1 u2n1 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xc1 u2n1 0 c1_units
+xcc2 u2n1 u2x cc_units
+rn1hold u2n1 mid06 1meg
+xcmp2 u2x u2n1 en_int prelow vdd 0 nbias pbias u2clk comparator
+cclk2 u2clk 0 50f
+cwx2 u2x 0 80f
 vz2 u2z 0 0.6
 
 * U1 closed, for its X phase and Gz
@@ -76,11 +82,16 @@ xr3 u3x mid06 sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 0 r1_ladder
 vz3 u3z 0 0.6 ac 0
 
-* U2 closed, for its X phase and Gz
+* U2 closed with the same load, for its X phase and Gz
 vy4 u4y 0 0.6 ac 0
 xu4 u4y u4x u4x u4z vdd 0 nbias pbias ccii_p
 xr4 u4x u4n 0 r2_pieces
-xc4 u4n 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xc4 u4n 0 c1_units
+xcc4 u4n u4x cc_units
+rn4hold u4n mid06 1meg
+xcmp4 u4x u4n en_int prelow vdd 0 nbias pbias u4clk comparator
+cclk4 u4clk 0 50f
+cwx4 u4x 0 80f
 vz4 u4z 0 0.6 ac 0
 
 * Gz probes, z driven alone
@@ -111,8 +122,37 @@ xr11 m11 m12 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 xr12 m12 b vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 .ends r2_pieces
 
-* mid-rail reference of the conveyor loops
+.subckt rs_pieces a b vss
+xr0 a m1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr1 m1 m2 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr2 m2 m3 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xr3 m3 b vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+.ends rs_pieces
+
+* C1 and Cc as osc_core draws them, in units of 9.95 um square, Cc with Rs to x2
+.subckt c1_units a vss
+xc0 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc1 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc2 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc3 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc4 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc5 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc6 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc7 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc8 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc9 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc10 a vss sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+.ends c1_units
+.subckt cc_units a b
+xc0 a l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc1 a l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xc2 a l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xrs l b 0 rs_pieces
+.ends cc_units
+
+* mid-rail reference of the conveyor loops, and the comparators' pre held low
 vmid06 mid06 0 0.6
+vprelow prelow 0 0
 
 .control
 echo "vmid_buf_stability: operating point"

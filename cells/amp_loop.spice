@@ -190,23 +190,26 @@ xtwin x1 gate vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.4 ad=0.29 as=0.29 pd=
 xgateoff gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica start level, on during pre
-xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.15 uA PTAT, the start at code 63
-* The gate that the extracted core needs in the running macro rises by about 55 mV from code 63 to code 32 at tt
-* and little further to code 0, so each group of eight codes adds its own slice to the replica's current.
-xprslice0 rslice0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=4.7 l=2.35 ad=1.363 as=1.363 pd=9.98 ps=9.98  $ 2 uA at code 0, where the core enters the large orbit below its need
+xprdrain rsrc_drain bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.15 uA PTAT, the start where the slices are cut off
+* The loss that the extracted core needs in the running macro rises from code 63 to code 0 at tt, so each group
+* of eight codes adds its own slice to the replica's current. The slices were set by clock runs at tt, one
+* code of each group, for a swing near 115 mV over 6 us; at ss_cold they are cut off and the base sets the start.
+xprslice0 rslice0 bp vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2.35 ad=2.610 as=2.610 pd=18.58 ps=18.58  $ 3.8 uA at code 0
 xprsel0 rsrc_drain sel_hi0 rslice0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice1 rslice1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ 0.72 uA up to code 39, none at code 63
+xprslice1 rslice1 bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2.35 ad=2.320 as=2.320 pd=16.58 ps=16.58  $ 3.4 uA at codes 8 to 23
 xprsel1 rsrc_drain sel_hi1 rslice1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice2 rslice2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xprslice2 rslice2 bp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2.35 ad=2.320 as=2.320 pd=16.58 ps=16.58
 xprsel2 rsrc_drain sel_hi2 rslice2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice3 rslice3 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=2.35 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xprslice3 rslice3 bp vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=2.35 ad=1.885 as=1.885 pd=13.58 ps=13.58  $ 2.7 uA
 xprsel3 rsrc_drain sel_hi3 rslice3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice4 rslice4 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.67 l=2.35 ad=0.484 as=0.484 pd=3.92 ps=3.92
+xprslice4 rslice4 bp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=2.35 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ 2.2 uA at code 32
 xprsel4 rsrc_drain sel_hi4 rslice4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice5 rslice5 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=2.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xprslice5 rslice5 bp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=2.35 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ 1.8 uA
 xprsel5 rsrc_drain sel_hi5 rslice5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xprslice6 rslice6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=0.56 l=2.35 ad=0.162 as=0.162 pd=1.7 ps=1.7
+xprslice6 rslice6 bp vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=2.35 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ 1.3 uA
 xprsel6 rsrc_drain sel_hi6 rslice6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xprslice7 rslice7 bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=2.35 ad=0.507 as=0.507 pd=4.08 ps=4.08  $ 0.73 uA at code 63
+xprsel7 rsrc_drain sel_hi7 rslice7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswdrain replica_drain pre rsrc_drain vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ nfet, since a pfet at 0.6 V turns off when slow and cold
 xprtop rsrc_top plow vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xswtop replica_top pre rsrc_top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

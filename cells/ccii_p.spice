@@ -31,9 +31,12 @@ xmcnx x vcn nx vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.
 xmnx nx a vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ driver
 
 * miller compensation
-* Keep Cc small: its current leaves x without reaching z, and sets the z gain error at 8 MHz.
-xrz x xc vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcc xc a sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* x drives about 0.5 pF in osc_core (the lead Cc through its resistor, the comparator, wiring). The x
+* pole then sits near gm(xmnx) Cc / ((Cc + Ca) Cl), so Cc is made as large as node a's 80 fF to lift it
+* toward the loop's crossover, at the price of more X lag at 8 MHz, which the core's lead cancels.
+* Its current leaves x without reaching z, and sets the z gain error at 8 MHz.
+xrz x xc vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 25 kohm, its zero sits near the x pole, for margin with the load
+xcc xc a sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 80 fF
 
 * z copy
 xmpz1 pz pbias vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=14.98 ps=14.98

@@ -44,9 +44,16 @@ xr2_11 r2_11 r2_12 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 xr2_12 r2_12 n1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 
 * phase lead across R2
-* R2 Cc cancels the conveyors' X lag, so the loss that the core needs no longer follows the code. Top plate on n1, bottom plate on the low-impedance x2.
-xcc_0 n1 x2 sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95  $ 2 units of C1's size, 0.4 pF
-xcc_1 n1 x2 sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+* R2 Cc cancels the conveyors' X lag, so the loss that the core needs no longer follows the code. Top plate on n1,
+* bottom plate on x2 through Rs. Rs keeps Cc from being a bare capacitive load on U2's X output: above
+* 1 / (2 pi Rs Cc), near 96 MHz, x2 sees a resistor, which holds U2's X loop margin.
+xcc_0 n1 x2l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95  $ 3 units of C1's size, 0.6 pF, sized with U2's X lag
+xcc_1 n1 x2l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xcc_2 n1 x2l sky130_fd_pr__cap_mim_m3_1 w=9.95 l=9.95
+xrs_0 x2 rs_1 vss sky130_fd_pr__res_high_po w=1.02 l=1.0  $ Rs, 4 pieces of R2's size, 2.8 kohm; more lifts the loss at code 0 past the start level
+xrs_1 rs_1 rs_2 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xrs_2 rs_2 rs_3 vss sky130_fd_pr__res_high_po w=1.02 l=1.0
+xrs_3 rs_3 x2l vss sky130_fd_pr__res_high_po w=1.02 l=1.0
 
 * trim resistor R1
 xr1 x1 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vss r1_ladder

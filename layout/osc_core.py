@@ -23,7 +23,7 @@ BUS_WIDTH = (0.6, 1.2)
 BUS_PITCH = 2.0
 
 # signal buses and trunks alternate with supplies and biases, which keep them apart
-BUSES = ["vdd", "n1", "vss", "n2", "nbias", "x1", "pbias", "x2"]
+BUSES = ["vdd", "n1", "vss", "n2", "nbias", "x1", "pbias", "x2", "x2l"]
 QUIET = ["vss", "y", "vdd", "x", "xs", "nbias", "z", "pbias"]
 SIGNALS = {"y", "x", "xs", "z"}
 
@@ -463,7 +463,13 @@ def ladder(canvas, x0, y_top, r2_devices, ladder_devices, avoid=()):
     vertical line. Every row ends in a dummy piece at each end. The column switches close the array.
     Risers and trunks keep clear of the x in avoid, where the blocks above come down to the buses.
     """
-    r2 = [d for d in r2_devices if d.kind == "res"]
+    # the core's own resistors (R2, then Rs) as series chains, split where a piece does not follow the last
+    chains = []
+    for piece in (d for d in r2_devices if d.kind == "res"):
+        if chains and chains[-1][-1].nodes[1] == piece.nodes[0]:
+            chains[-1].append(piece)
+        else:
+            chains.append([piece])
     string = [d for d in ladder_devices if d.kind == "res"]
     switches = [d for d in ladder_devices if d.kind == "mos"]
     ends = {net for piece in string for net in piece.nodes[:2]}
@@ -471,7 +477,7 @@ def ladder(canvas, x0, y_top, r2_devices, ladder_devices, avoid=()):
     column_switches = sorted((d for d in switches if d.nodes[0] not in ends), key=lambda d: natural(d.nodes[0]))
     groups = sorted({d.nodes[1] for d in taps.values()}, key=natural)
     columns = sorted({d.nodes[2] for d in taps.values()}, key=natural)
-    for chain in (r2, string):
+    for chain in [string]:
         if any(one.nodes[1] != other.nodes[0] for one, other in zip(chain, chain[1:])):
             sys.exit("osc_core.py: a resistor string is not written in series order")
     length = string[0].size("l")
@@ -499,14 +505,16 @@ def ladder(canvas, x0, y_top, r2_devices, ladder_devices, avoid=()):
     # draw the head row of R2 and the fixed part, and link the string's first tap down
     y = y_top
     array_y = y - height
-    head = [(0, index, piece) for index, piece in enumerate(r2)] + [(1, index, string[index]) for index in range(len(string)) if index not in slot]
+    fixed = len(chains)
+    head = [(number, index, piece) for number, chain in enumerate(chains) for index, piece in enumerate(chain)]
+    head += [(fixed, index, string[index]) for index in range(len(string)) if index not in slot]
     clear = lambda x: all(abs(x - other) > 0.9 for other in avoid)
     # slide the head row until its rising ends miss the risers from above
     for shift in [step * 0.25 for step in range(200)]:
         x, places, at = start + shift, [], {}
         for number, index, piece in head:
             width = dv.snap(piece.size("w"))
-            if number == 1 and index == 0:
+            if number > 0 and index == min(i for n, i, _ in head if n == number):
                 x += 2.0
             places.append((x, width))
             at[number, index] = (x, width)

@@ -386,12 +386,22 @@ def gate_for(loss, gates, conductances):
 
 
 def passives(rest):
-    """C to ground, coupling C, R2 and Cc of the core's own passives, from their admittance near 8 MHz.
-    All of the capacitance between n1 and x2 is taken as Cc, since its wiring cannot be told apart."""
+    """C to ground, coupling C, R2, Cc and Rs of the core's own passives, from their admittances.
+
+    Between x2 and n1 the core has R2 in parallel with Cc in series with Rs, whose admittance is
+    Y = 1 / R2 + j w Cc / (1 + j w Rs Cc). Its real part is 1 / R2 + w Rs Cc Im(Y), which is linear in
+    1 / R2 and Rs Cc, so both are fitted over the grid; Cc then follows from Im(Y) near 8 MHz. All of the
+    capacitance between n1 and x2 is taken as Cc, since its wiring cannot be told apart."""
     index = int(np.argmin(abs(GRID_HZ - 8e6)))
     omega = 2 * np.pi * GRID_HZ[index]
     matrix = rest[index]
-    r2 = -1 / matrix[core.X2, core.N1].real
+    through = -rest[:, core.X2, core.N1]
+    omegas = 2 * np.pi * GRID_HZ
+    (g2, rc), *_ = np.linalg.lstsq(np.column_stack([np.ones_like(omegas), omegas * through.imag]),
+                                   through.real, rcond=None)
+    r2 = 1 / g2
+    cc = through[index].imag * (1 + (omega * rc) ** 2) / omega
+    rs = max(rc / cc, 0.0)
     coupling = np.zeros((5, 5))
     for a in range(5):
         for b in range(5):
@@ -399,9 +409,8 @@ def passives(rest):
                 coupling[a, b] = -matrix[a, b].imag / omega
     c_ground = matrix.sum(axis=1).imag / omega
     coupling = np.triu(coupling, 1)
-    cc = coupling[core.N1, core.X2]
     coupling[core.N1, core.X2] = 0.0
-    return c_ground, coupling, r2, cc
+    return c_ground, coupling, r2, cc, rs
 
 
 def measure_ladder(folder):
@@ -462,6 +471,7 @@ def summary(params):
     figures["c2_pf"] = params.c_ground[core.N2] * 1e12
     figures["r2_kohm"] = params.r2 / 1e3
     figures["cc_pf"] = params.cc * 1e12
+    figures["rs_kohm"] = params.rs / 1e3
     figures["r1_code32_kohm"] = params.r1[32] / 1e3
     figures["zvmid_ohm"] = abs(core.interpolate(grid, params.zvmid, f8))
     for state in (0, 1):
@@ -490,10 +500,10 @@ def corner_params(folder, netlist, corner, vdd, temperature, workers=2):
         gates, conductances = gate_job.result()
     print("model.bench: block benches done", flush=True)
 
-    c_ground, coupling, r2, cc = passives(rest)
+    c_ground, coupling, r2, cc, rs = passives(rest)
     info = {"corner": corner, "netlist": kind, "vdd_v": vdd, "temp_c": temperature}
     params = Params(GRID_HZ, conveyors["u1"], conveyors["u2"], c_ground, coupling, r2, r1, ladder, load,
-                    zvmid, cc=cc, loss_to_vmid=True, amplitude=AMPLITUDE, info=info)
+                    zvmid, cc=cc, rs=rs, loss_to_vmid=True, amplitude=AMPLITUDE, info=info)
 
     # set the loss gate where code 32 needs it, first from the core bench's next stages and vmid_buf
     gate = gate_for(core.oscillation(params, 32)[1], gates, conductances)

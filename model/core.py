@@ -72,6 +72,7 @@ class Params:
     load: np.ndarray                # next stages on n1, x1, x2 as the core bench holds them: 2 x grid x 3 x 3 (S)
     zvmid: np.ndarray               # vmid's impedance on the grid (ohm)
     cc: float = 0.0                 # phase-lead capacitor Cc across R2 (F)
+    rs: float = 0.0                 # resistor Rs in series with Cc (ohm)
     running: np.ndarray = None      # running macro around the core on its five nodes: 2 x grid x 5 x 5 (S)
     loss_to_vmid: bool = True       # the loss device returns to vmid; the core bench takes it to ground
     comparator_state: int = -1      # 0 or 1 for one latched state of the comparator, -1 for their mean
@@ -125,14 +126,15 @@ def system(params, code, frequency, loss, twin):
         matrix[:, a, b] -= y
         matrix[:, b, a] -= y
 
-    # stamp the capacitors, R2 and Cc
+    # stamp the capacitors, R2, and Cc in series with Rs
     for node in range(5):
         admittance(node, None, 1j * omega * params.c_ground[node])
     for a in range(5):
         for b in range(a + 1, 5):
             if params.coupling[a, b]:
                 admittance(a, b, 1j * omega * params.coupling[a, b])
-    admittance(X2, N1, 1 / params.r2 + 1j * omega * params.cc)
+    lead = 1j * omega * params.cc / (1 + 1j * omega * params.rs * params.cc)
+    admittance(X2, N1, 1 / params.r2 + lead)
 
     # stamp the R1 ladder from x1 to vmid
     y_top, y_through, y_vmid = (interpolate(grid, params.ladder[code, :, k], frequency) for k in range(3))

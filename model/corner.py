@@ -38,7 +38,7 @@ def write_corner(path, params):
            "amplitude_v": params.amplitude, "loss_to_vmid": params.loss_to_vmid, "grid_hz": params.grid_hz}
     tables = {
         "core": {"c_ground_f": params.c_ground, "coupling_f": params.coupling, "r2_ohm": params.r2,
-                 "cc_f": params.cc, **_pairs("zvmid_ohm", params.zvmid)},
+                 "cc_f": params.cc, "rs_ohm": params.rs, **_pairs("zvmid_ohm", params.zvmid)},
         "load": _pairs("y", params.load),
         "running": _pairs("y", params.running),
     }
@@ -139,6 +139,9 @@ def read_corner(path):
     cc = reader.number(core, "cc_f", "core.")
     if cc < 0:
         reader.fail("core.cc_f must not be negative")
+    rs = reader.number(core, "rs_ohm", "core.")
+    if rs < 0:
+        reader.fail("core.rs_ohm must not be negative")
     zvmid = reader.complex(core, "zvmid_ohm", (points,), "core.")
 
     # read the conveyors
@@ -166,5 +169,5 @@ def read_corner(path):
     for key, value in info.items():
         if not isinstance(value, (str, int, float)):
             reader.fail(f"unknown entry {key}")
-    return Params(grid, conveyors[0], conveyors[1], c_ground, coupling, r2, r1, ladder, load, zvmid, cc=cc,
+    return Params(grid, conveyors[0], conveyors[1], c_ground, coupling, r2, r1, ladder, load, zvmid, cc=cc, rs=rs,
                   running=running, loss_to_vmid=loss_to_vmid, amplitude=amplitude, info=info)

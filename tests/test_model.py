@@ -78,6 +78,20 @@ def test_cc_raises_f_and_lowers_the_loss_when_c1_exceeds_c2():
     assert lead[1] < plain[1]
 
 
+def test_passives_recover_r2_cc_and_rs():
+    from model import bench
+    omega = 2 * np.pi * bench.GRID_HZ
+    r2, cc, rs = 9e3, 1e-12, 2.8e3
+    through = 1 / r2 + 1j * omega * cc / (1 + 1j * omega * rs * cc)
+    rest = np.zeros((omega.size, 5, 5), complex)
+    rest[:, core.X2, core.N1] = rest[:, core.N1, core.X2] = -through
+    rest[:, core.X2, core.X2] = rest[:, core.N1, core.N1] = through
+    _, _, found_r2, found_cc, found_rs = bench.passives(rest)
+    assert found_r2 == pytest.approx(r2, rel=1e-6)
+    assert found_cc == pytest.approx(cc, rel=1e-6)
+    assert found_rs == pytest.approx(rs, rel=1e-6)
+
+
 def test_running_capacitance_at_n1_adds_to_c1():
     c1, c2, r1, r2 = 2.2e-12, 1.8e-12, 7e3, 9e3
     params = core.ideal(c1, c2, r1, r2)
@@ -198,6 +212,7 @@ def test_corner_file_needs_the_running_blocks(tmp_path):
 
 @pytest.mark.parametrize("field, message", [
     ("cc_f", "core.cc_f is missing"),
+    ("rs_ohm", "core.rs_ohm is missing"),
     ("r2_ohm", "core.r2_ohm is missing"),
     ("alpha_re", "u1.alpha_re is missing"),
     ("r1_ohm", "ladder.r1_ohm is missing"),
@@ -344,7 +359,8 @@ def test_schematic_core_splits_by_instance():
     assert blocks["wt_u1"] == ["xu1 y x x z vdd vss nbias pbias ccii_n"]
     assert blocks["wt_u2"] == ["xu2 y x x z vdd vss nbias pbias ccii_p"]
     assert blocks["wt_ladder"][0].startswith("xr1 top vmid sel_hi0")
-    assert sum("cap_mim_m3_1" in line for line in blocks["wt_rest"]) == 22
+    assert sum("cap_mim_m3_1" in line for line in blocks["wt_rest"]) == 23
+    assert sum("res_high_po" in line for line in blocks["wt_rest"]) == 17
 
 
 LOOP = """.subckt amp_loop n1 x1 vmid vss
