@@ -312,7 +312,7 @@ corner and the code, and a faster loop for the first microseconds), so they are 
      - The loss the core needs rises with the square of the frequency through U1's X lag, 37 to 85 uS over
        the codes at tt (trimstep, extracted), so no single start level holds every code.
      - S
-     - Cc of 0.4 pF (two MIM units) from n1 to x2, across R2, whose R2 Cc cancels most of the lag.
+     - Cc from n1 to x2, across R2, whose R2 Cc cancels most of the lag (now three MIM units through Rs, H10).
      - trimstep's loss at every code and corner, whole run.
    * - H2
      - A third Cc unit over-compensates: the loss needed at ss_cold and code 0 becomes -2.1 uS, which no loss
@@ -368,3 +368,13 @@ corner and the code, and a faster loop for the first microseconds), so they are 
      - M
      - The gear switch's gate falls through 1 Mohm and 1 pF instead of at once.
      - startup at every corner, whole run; the document amp_loop, attempt 19.
+   * - H10
+     - U2's X loop kept 7 degrees with osc_core's load on x2.
+     - S
+     - Larger Miller capacitor; Cc through Rs.
+     - stability, U2 loop loaded as osc_core, every corner, whole run.
+   * - H11
+     - Documents claimed every code holds at tt and the trim step met; the count check rejected good parts.
+     - M
+     - Claims narrowed to their runs; check narrowed; en after vdd.
+     - clock_hold, code_move, enable_ramp at tt.

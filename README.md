@@ -7,8 +7,9 @@ capacitor current conveyors with minimum passive components", sections 4 and 6).
 grounded MIM arrays, and the frequency is set by the grounded resistor R1 alone, so the 6-bit trim moves
 R1 and never the oscillation condition. An amplitude loop holds the sine at n1 near 100 mV through a triode
 loss device at n1 and its matched twin at x1, which takes the loss out of the frequency and the DC point.
-A phase-lead capacitor across R2 cancels most of the conveyors' X lag, so the loss the core needs hardly
-moves with the code. A hysteretic comparator squares the voltage across R2 (x2 - n1) into the clock, and an
+A phase-lead capacitor across R2, which reaches x2 through a small resistor so that U2 does not drive it
+bare, cancels most of the conveyors' X lag, so the loss the core needs moves less with the code (23 to 35
+uS over the codes at tt, trimstep bench). A hysteretic comparator squares the voltage across R2 (x2 - n1) into the clock, and an
 enable sequence presets both capacitors onto the steady orbit. A Python model of the core predicts the
 frequency at every code from block simulations at each corner, and a SystemVerilog search finds the code in
 production (documents Oscillator model, Trim logic and Production trim). Every circuit is a SPICE subcircuit on the PDK's 1.8 V
@@ -29,81 +30,86 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 520583d, with
+The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 927cd0c, with
 osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
 schematics. The weirtrim configuration ended `SIGNOFF OPEN`: every row that failed is on the list of open
 items, signoff/pending, with its reason, and the three planted faults were caught. The datasheet
 (doc/datasheet.md) holds the same figures with their curves.
 
-The macro runs at tt: the clock bench holds codes 0, 32 and 63 in the small orbit (74, 115 and 128 mV at
-n1) with 50.04 to 50.20% duty and 427 uA, the trim search on the model's table returns code 33, and the
-trimmed clock is within 0.35% of 8.00 MHz with the model within 0.13% of it. What is still open is the
-amplitude loop's start away from tt's nominal sample: code 0 stops at ss_cold, every code runs in a large
-orbit at ff_hot, and in the mismatch samples some codes stop or orbit, which leaves the start-up, duty,
-amplitude-loop and trim rows missed or unmeasured there (open item amp_loop_start).
+At tt the clock bench's 6 us hold codes 0, 32 and 63 in the small orbit (55, 107 and 95 mV at n1) with
+49.81 to 50.14% duty and 427 uA, the trim search on the model's table returns code 31, and the trimmed
+clock is within 0.24% of 8.00 MHz with the model within 0.07% of it. The amplitude loop's start and hold
+are open at tt too (open item amp_loop_start): held at one code for 60 us (clock_hold, tools/ngrun at tt,
+extracted core, commit 927cd0c), the clock leaves the small orbit and stops at codes 8, 12, 15, 16, 20 and
+24, and code 0 stops at 8 us and restarts in a large orbit at 28 us; a running clock whose code moves from
+32 to 16 stops 22 us after the move (code_move). Codes 31, 32, 33, 39, 40, 47, 48, 55, 56 and 63 hold. Away from
+tt code 0 stops at ss_cold, every code runs in a large orbit at ff_hot, and in the mismatch samples some
+codes stop or orbit, which leaves the start-up, duty, amplitude-loop and trim rows missed or unmeasured
+there. Raise en only once vdd is within 1.62 to 1.98 V (Ports).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_tt | 7.2 to 8.8 MHz | 8.035 MHz | tt, code 32 | met |
-| main_corners | 5.6 to 11.0 MHz | 6.436 to 8.135 MHz | code 32 | met |
-| trim_corner | -1 to 1% | -0.35% at tt (code 33); no settled clock at ff (code 63, stuck_high) and at ss (code 4) | 1.8 V, 27 C | open |
-| trim_vt | -5 to 5% | -2.92 to +1.14% at five points; no settled clock at 1.98 V, -40 C | tt, code 33 | open |
-| model_agree | -0.5 to 0.5% | +0.13% at tt; none at ss and ff | 1.8 V, 27 C | open |
-| startup | 4 us | 12 of 24 runs with a code that never settles; 0.70 to 6.91 us where both settle | mismatch samples at every corner | open |
-| duty | 45 to 55% | 50.04 to 50.20% at tt; 50.20 and 50.34% at ss_cold codes 32 and 63, no clock at code 0; 52.2 to 61.8% at ff_hot | every corner | open |
-| idd | 450 uA | 426.7 to 427.3 uA | tt, codes 0, 32 and 63 | met |
+| main_tt | 7.2 to 8.8 MHz | 7.901 MHz | tt, code 32 | met |
+| main_corners | 5.6 to 11.0 MHz | 6.352 to 7.901 MHz | code 32 | met |
+| trim_corner | -1 to 1% | -0.24% at tt (code 31); no settled clock at ff (code 63, stuck_high) and at ss (code 2) | 1.8 V, 27 C | open |
+| trim_vt | -5 to 5% | -3.00 to +1.92% at three points; no settled clock at 1.62 V, -40 C and at 1.98 V, 27 C and 85 C | tt, code 31 | open |
+| model_agree | -0.5 to 0.5% | +0.07% at tt; none at ss and ff | 1.8 V, 27 C | open |
+| startup | 4 us | 12 of 24 runs with a code that never settles; 0.73 to 5.55 us where both settle | mismatch samples at every corner | open |
+| duty | 45 to 55% | 49.81 to 50.14% at tt, codes 0, 32 and 63 over the clock bench's 6 us (codes that stop later are named above); 50.01 and 50.19% at ss_cold codes 32 and 63, no clock at code 0; 51.0 to 60.8% at ff_hot | every corner | open |
+| idd | 450 uA | 426.0 to 427.0 uA | tt, codes 0, 32 and 63 | met |
 | ipd | 200 nA | 68.2 nA | ff_hot | met |
-| trim_step | 0.8% | 0.786% (core bench) | ss_cold | met |
-| stability | 45 deg | 46.2 deg | ff_hot | met |
-| amp_loop | 30% | 11.6% at tt, 0.16% at ss_cold; ff_hot refused (no held envelope before the step) | every corner | open |
+| trim_step | 0.8% | 0.775% in the core bench with idle next stages; missed in the running macro at the sel_hi group boundaries, 0.899% at codes 31 to 32 and larger at the higher boundaries, up to 0.922% at codes 55 to 56 (open item running_trim_step) | ss_cold; tt | met in the core bench, missed in the running macro |
+| stability | 45 deg | 45.7 deg, U2's X loop with osc_core's load | ff_hot | met |
+| amp_loop | 30% | 17.5% at tt, 0.17% at ss_cold; ff_hot refused (no held envelope before the step) | every corner | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 75.52 ns, 0.092 ns, 0 | routed logic | met |
-| core_f (osc_core) | 5.6 to 11.0 MHz | 6.59 to 10.46 MHz | ss_cold to ff_hot, code 32, core alone | met |
-| clk_pulse (project) | 40% of a period | 39.52% | ff_hot | open |
-| duty_mismatch (project) | 45 to 55% | 33.2 to 63.1%, not measured in 9 of 24 samples | start-up samples | open |
-| amp_mismatch (project) | 85 to 130 mV | 0.014 to 508 mV | start-up samples | open |
-| vmid_impedance (project) | 50 ohm | 32.4 ohm | ff_hot | met |
+| core_f (osc_core) | 5.6 to 11.0 MHz | 6.53 to 10.28 MHz | ss_cold to ff_hot, code 32, core alone | met |
+| clk_pulse (project) | 40% of a period | 39.62% | ff_hot | open |
+| duty_mismatch (project) | 45 to 55% | 37.6 to 64.4%, not measured in 10 of 24 samples | start-up samples | open |
+| amp_mismatch (project) | 85 to 130 mV | 0.0038 to 330 mV | start-up samples | open |
+| vmid_impedance (project) | 50 ohm | 32.5 ohm | ff_hot | met |
 | comparator_offset (project) | 3 mV sigma | 2.54 mV | tt, 30 samples | met |
 | conveyor_ierr, conveyor_vos1, conveyor_vos2 (project) | 1.5 uA, 3 mV, 3 mV sigma | 2.67 uA, 4.02 mV, 5.23 mV | tt, 30 samples | open |
-| thd (stretch) | -40 dBc | -49.2 to -15.1 dBc | every corner | missed |
-| jitter (stretch) | 50 ps rms | 336 to 411 ps, estimate from .noise | model | missed |
+| thd (stretch) | -40 dBc | -47.8 to -14.2 dBc | every corner | missed |
+| jitter (stretch) | 50 ps rms | 393 to 505 ps, estimate from .noise | model | missed |
 
 The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in netgen's LVS
-(`signoff run signoff/osc_core.toml` on commit 520583d, SIGNOFF PASS, 179 s for its row), and its planted
-fault, a missing via under a ladder tap, is caught by LVS. The macro's planted faults are caught by their rows: the ibias input switches of bias tied on
-(ipd), a smaller Miller capacitor in U2 that moves the model's X phase (stability), and a sign slip in the
-search's distance (logic_bench). The core's natural frequency at every code, with the loss that the core
-needs solved with its twin matched, comes from the trimstep bench on the extracted core (same whole run):
+(`signoff run signoff/osc_core.toml` on commit 927cd0c, SIGNOFF PASS, 263 s for its row), its area is
+73 872 um2, and its planted fault, a missing via under a ladder tap, is caught by LVS. The macro's planted
+faults are caught by their rows: the ibias input switches of bias tied on (ipd), U2's Miller capacitor
+shrunk from 6 to 4 um square (stability, 25.6 degrees), and a sign slip in the search's distance
+(logic_bench). The core's natural frequency at every code, with the loss that the core needs solved with
+its twin matched, comes from the trimstep bench on the extracted core (same whole run):
 
 | corner | code 0 (MHz) | code 32 (MHz) | code 63 (MHz) | loss needed (uS) |
 |---|---|---|---|---|
-| tt | 10.53 | 8.22 | 6.46 | 19.8 to 32.6 |
-| ss_cold | 8.43 | 6.59 | 5.18 | 15.2 to 19.4 |
-| ff_hot | 13.32 | 10.46 | 8.26 | 29.5 to 69.0 |
+| tt | 10.37 | 8.12 | 6.41 | 23.1 to 35.0 |
+| ss_cold | 8.33 | 6.53 | 5.15 | 15.8 to 19.9 |
+| ff_hot | 13.04 | 10.28 | 8.15 | 35.5 to 77.7 |
 
 The whole of `.ci/run` took 27 min 45 s of wall time on 8 cores in a clean clone of commit 9a33c90 with an
-empty HOME, and ended green with the same figures: osc_core's row 190 s, weirtrim's rows 1164 s and its
-faults 162 s, the rest being the installation, the 115 tests and the 17 mutants of the measurement code (all
-caught). The longest runs are the amploop bench (650 s a corner) and the trim bench (241 s a point). In the
-whole run named above weirtrim took 1286 s for its rows and 173 s for its faults. Each ngspice
+empty HOME, and ended green: osc_core's row 190 s, weirtrim's rows 1164 s and its faults 162 s, the rest
+being the installation, the 115 tests and the 17 mutants of the measurement code (all caught). In the whole
+run of commit 927cd0c named above weirtrim took 2021 s for its rows and 337 s for its faults, with hand runs
+of other decks sharing the 8 cores, so the times below are longer than the bench alone takes. Each ngspice
 run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
 build/signoff/weirtrim/spec`), was in that run:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 30.7 | 650 |
-| ccii_dc | 30 | 0.3 | 1 |
-| clock | 3 | 9.9 | 208 |
-| cmpoffset | 30 | 0.6 | 2 |
-| model | 3 | 2.5 | 56 |
-| powerdown | 1 | 0.2 | 14 |
-| pulses | 3 | 5.5 | 112 |
-| stability | 3 | 4.2 | 114 |
-| startup | 24 | 39.3 | 120 |
-| trim | 9 | 31.8 | 241 |
-| trimflow | 1 | 3.6 | 218 |
-| trimlogic | 1 | 3.1 | 183 |
-| trimstep | 3 | 9.2 | 213 |
+| amploop | 3 | 45.5 | 993 |
+| ccii_dc | 30 | 0.2 | 1 |
+| clock | 3 | 18.6 | 380 |
+| cmpoffset | 30 | 0.5 | 1 |
+| model | 3 | 3.0 | 65 |
+| powerdown | 1 | 0.5 | 27 |
+| pulses | 3 | 10.0 | 203 |
+| stability | 3 | 9.8 | 246 |
+| startup | 24 | 59.5 | 185 |
+| trim | 9 | 54.8 | 411 |
+| trimflow | 1 | 4.6 | 273 |
+| trimlogic | 1 | 3.8 | 225 |
+| trimstep | 3 | 13.4 | 306 |
 
 ## Commands
 
@@ -134,7 +140,7 @@ failed is on the list of open items, signoff/pending.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | input | 10 uA from a current source referred to vdd |
-| en | input | high runs the clock; low powers the macro down |
+| en | input | high runs the clock; low powers the macro down. Raise en only once vdd is within 1.62 to 1.98 V: with en high during a slow supply ramp the clock starts in a large orbit or late (document Start-up variants) |
 | sel_hi[7:0] | input | one-hot group of the trim code (code[5:3]) |
 | sel_lo[7:0] | input | one-hot tap within the group (code[2:0]) |
 | clk | output | the clock, rail to rail into 50 fF; low while disabled and during the preset |

@@ -23,7 +23,8 @@ sweep would ask for a swing the core never makes.
 ## Results
 
 The architecture asks for 100 mV at ss_cold. The figures below are from the schematic of the conveyors in
-this commit (`make headroom`, and the same deck run at tt with tools/ngrun).
+commit efc4b75 (`make headroom`, and the same deck run at tt with tools/ngrun). `make headroom` on commit
+927cd0c, after U2's Miller capacitor was enlarged, gives the same figures at ss_cold.
 
 | corner | least margin, ccii_n | least margin, ccii_p | devices |
 |---|---|---|---|

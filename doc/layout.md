@@ -17,12 +17,12 @@ From the top down, the core is drawn as follows:
   and a column of met3 trunks on its right.
 - The capacitor array to the right of U2, with Cc in a row of its own on top.
 - A band of met4 buses, one for each net that joins the blocks (n1, n2, x1, x2, vdd, vss, nbias,
-  pbias). Signal buses alternate with supply and bias buses.
-- The resistor array with its trim switches, a head row for R2 and the fixed part above one row for
-  each select group, and the column switches at the bottom.
+  pbias, and x2l between Cc and Rs). Signal buses alternate with supply and bias buses.
+- The resistor array with its trim switches, a head row for R2, Rs and the fixed part above one row
+  for each select group, and the column switches at the bottom.
 
 Each block reaches its buses on met3, with a via3 where it crosses its own bus. The core is
-194.3 by 378.6 um.
+194.1 by 380.6 um.
 
 ## Transistor rows
 
@@ -50,11 +50,11 @@ C1 and C2 are drawn as 11 and 9 equal cap_mim_m3_1 units of 9.95 by 9.95 um. The
 counts whose ratio keeps both total areas within 0.2% with a unit no larger than the kit's 30 um, and
 they give 1089.0 and 891.0 um2, as in the schematic. Equal units cannot also keep the perimeter of a
 single plate, so the drawn C1 has 437.8 um of edge against 132 um. The units are placed in four rows
-that mirror left to right, and the two units of Cc (n1 to x2, the same 9.95 um unit) take a fifth row:
+that mirror left to right, and the three units of Cc (n1 to x2l, the same 9.95 um unit) take a fifth row:
 
 | row | units |
 |---|---|
-| 5 (top) | - Cc - Cc - |
+| 5 (top) | - Cc Cc Cc - |
 | 4 | C2 C1 C1 C1 C2 |
 | 3 | C1 C2 C1 C2 C1 |
 | 2 | C2 C1 C2 C1 C2 |
@@ -67,17 +67,18 @@ met4 bar for C1 and a met3 bar for C2.
 
 Cc's top plates join the two n1 buses beside them, which run up one more row. Its units have met3 bottom
 plates of their own, not strapped to the grounded ones. A strap along their row's lower edge takes them
-past the end of the grounded spine to a met3 riser just left of the array, which goes down to the x2 bus.
+past the end of the grounded spine to a met3 riser just left of the array, which goes down to the x2l bus,
+and Rs joins x2l to x2 in the resistor array's head row.
 The row fills free space beside U2 and leaves the core's outline as it was. Cc sets a time constant with
-R2 rather than a ratio with C1 or C2, and needs no dummies. Its units sit over the second and fourth
+R2 rather than a ratio with C1 or C2, and needs no dummies. Its units sit over the three middle
 columns, which keeps the array symmetric left to right.
 
 ## Resistor array and trim switches
 
-The 13 pieces of R2, the 6 of the fixed part and the 63 of the graded string are res_high_po pieces of
-one length, 1.0 um, in one array of rows, and every row ends in a dummy piece at each end whose heads are
-joined. R2 and the fixed part form the head row, next to the buses, so x2, n1 and x1 rise to them
-directly. Below it each select group (sel_hi0 to sel_hi7) has a row of its own, and each row has one slot
+The 13 pieces of R2, the 4 of Rs, the 6 of the fixed part and the 63 of the graded string are
+res_high_po pieces of one length, 1.0 um, in one array of rows, and every row ends in a dummy piece at
+each end whose heads are joined. R2, Rs and the fixed part form the head row, each a chain of its own,
+next to the buses, so x2, x2l, n1 and x1 rise to them directly. Below it each select group (sel_hi0 to sel_hi7) has a row of its own, and each row has one slot
 per column net (col0 to col7), as wide as the widest graded piece. The piece that starts at a tap goes in
 that tap's row and column, centred in its slot, and pieces are chained by met1 straps that turn at
 alternate ends. The switch row under each row holds that group's tap switches, each drain under its own
@@ -113,19 +114,20 @@ The extracted netlist keeps parasitic capacitance only ("c").
 
 | check or figure | result | run |
 |---|---|---|
-| drc (KLayout and Magic full rules) | no error | `signoff run signoff/osc_core.toml`, extracted |
+| drc (KLayout and Magic full rules) | no error | `signoff run signoff/osc_core.toml` on commit 927cd0c, extracted |
 | lvs | match | same run |
 | faults | ladder_tap_via_missing caught by lvs | same run |
-| osc_core.area_um2 | 73541 | same run |
-| core.f_mhz at code 32 (tt, ss_cold, ff_hot) | 8.43, 6.75, 10.72 MHz | same run |
-| capacitance on n1, n2, x1, x2 | 191, 200, 60, 98 fF | `signoff extract signoff/osc_core.toml`, extracted, summed from build/extracted/osc_core.spice |
+| osc_core.area_um2 | 73872 | same run |
+| core.f_mhz at code 32 (tt, ss_cold, ff_hot) | 8.12, 6.53, 10.28 MHz | same run |
+| capacitance on n1, n2, x1, x2, x2l | 200, 200, 60, 64, 56 fF | `signoff extract signoff/osc_core.toml`, extracted, summed from build/extracted/osc_core.spice |
 
 Of the capacitance on n1 and n2, about 10 fF per MIM unit is Magic's fringe between each unit's top and
-bottom plates, so that part keeps C1 and C2 in their 11 to 9 ratio. The same fringe puts about 19 fF
-from n1 to x2, in parallel with Cc. The wiring beyond it is about 60 fF on n1 and 110 fF on n2, because n2
-joins three conveyor ports and C2. The x2 net carries about 80 fF of wiring, of which Cc's riser and the
-longer x2 bus add 18 fF. The ladder was fitted on the extracted core before Cc was drawn
-(tools/fit_r1_ladder.py), so the trim range and steps do not yet include Cc.
+bottom plates, so that part keeps C1 and C2 in their 11 to 9 ratio. The same fringe puts about 28 fF
+from n1 to x2l, in parallel with Cc. The wiring beyond it is about 60 fF on n1 and 110 fF on n2, because n2
+joins three conveyor ports and C2. x2 carries 64 fF, and x2l, between Rs and Cc's bottom plates, 56 fF, of
+which 28 fF is that fringe to n1 and 23 fF lies to ground. The ladder was fitted on the extracted core with
+Cc's three units drawn and Rs of seven pieces (tools/fit_r1_ladder.py), and not fitted again after Rs was
+cut to four pieces.
 
 The end dummies of the resistor rows are drawn without a connection, so their extracted nodes float. The
 configurations add 1 Tohm from every node to ground (`rshunt`) so that the operating point exists.

@@ -148,7 +148,7 @@ taken as Cc, since its wiring cannot be told apart from it.
 
 The model in the core bench's fixture against benches/core.sp, both on the extracted osc_core with the
 comparator and the amplitude loop from their schematics (runs `signoff sim signoff/weirtrim.toml trimstep`
-and `model` at each corner, this commit). The core bench solves the loss from two twins of res_high_po
+and `model` at each corner, commit 8f92173). The core bench solves the loss from two twins of res_high_po
 (14 and 20 um long) and takes the admittance at n1 as linear in the twin, so `model.compare --twins`
 solves the model the same way with those two conductances, which an op of the two resistors gives
 (67.1 and 47.9 uS at tt, 62.7 and 44.8 uS at ss_cold, 73.7 and 52.6 uS at ff_hot).
@@ -180,8 +180,8 @@ charge swing of the equivalent tank at n1. The tank's capacitance is half the sl
 susceptance at n1, C1 / 2 for ideal conveyors and equal capacitors, because C2 stores as much energy as
 C1. The comparator's own noise and flicker noise are left out.
 
-The figures below come from the model bench at each corner (`signoff sim signoff/weirtrim.toml model`, this
-commit, extracted osc_core, the other blocks schematic). They use the core bench's fixture, as before.
+The figures below come from the model bench at each corner (`signoff sim signoff/weirtrim.toml model`, commit
+d930c5b, extracted osc_core, the other blocks schematic). They use the core bench's fixture, as before.
 
 | corner | noise current at n1 | tank | jitter estimate |
 |---|---|---|---|
@@ -198,8 +198,8 @@ tank's capacitance at n1, since it lets x2 carry part of n1's charge.
 The model of the macro is compared with the clock bench, which runs the whole macro for 6 us at codes 0,
 32 and 63 and counts clk over the last 3 us (`signoff sim signoff/weirtrim.toml clock --corner CORNER -j 2`,
 at ss_cold and ff_hot with `--at vdd=1.8 --at temp=27`, extracted osc_core, other blocks schematic). The
-model figures come from `signoff sim signoff/weirtrim.toml model` at the same corner and point, on this
-commit (extracted osc_core split into its blocks, other blocks schematic).
+model figures come from `signoff sim signoff/weirtrim.toml model` at the same corner and point, on commit
+4255105 (extracted osc_core split into its blocks, other blocks schematic).
 
 | corner, 1.8 V, 27 C | code | clock bench (extracted) | model | model error |
 |---|---|---|---|---|
@@ -224,9 +224,10 @@ of a 10 us run, where the envelope has settled further than in the clock bench's
 the model reads -0.05% at tt (code 32, 8.0229 against 8.0268 MHz) and +0.21% at ff, 1.8 V and 27 C (code
 63, 8.1647 against 8.1474 MHz), inside the row's 0.5% (`signoff sim signoff/weirtrim.toml trim` at each
 corner on commit f30efed, extracted core). At ss the macro's clock stops at the searched code 3, so the row
-has no figure there. In the whole run of commit 520583d named in the README, after the amplitude loop's later changes,
-the model reads +0.13% at tt (code 33, 7.9818 against 7.9717 MHz), and neither ff (code 63) nor ss (code 4)
-gives a settled clock in the macro, so the row has no figure at either.
+has no figure there. In the whole run of commit 520583d, after the amplitude loop's later changes, the model
+read +0.13% at tt (code 33, 7.9818 against 7.9717 MHz). In the whole run of commit 927cd0c named in the
+README, after U2's X loop was mended, it reads +0.07% at tt (code 31, 7.9866 against 7.9807 MHz), and
+neither ff (code 63) nor ss (code 2) gives a settled clock in the macro, so the row has no figure at either.
 
 ### What the running blocks change
 
@@ -264,7 +265,7 @@ Each attempt below was run at tt, code 32, with the extracted core and the other
 decks built from the model bench's own decks. The figure is the model's code 32 against 8.0118 MHz (clock
 bench) or 8.0012 MHz (n1 crossings of the same waveform, 3 to 6 us).
 
-1. Running blocks in place of the core bench's next stages (this commit, model bench): 8.2239 to
+1. Running blocks in place of the core bench's next stages (commit 4255105, model bench): 8.2239 to
    8.0914 MHz, +2.65% to +0.99%. Adopted.
 2. The comparator by its describing function: the comparator alone, its inputs driven along the model's
    orbit (97.7 mV at n1, x2 at 1.72 times that and +39.7 degrees) for 12 periods, gives 1.51 uS and 30 fF

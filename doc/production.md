@@ -40,10 +40,17 @@ from that point, so the part must be trimmed at these conditions.
 |---|---|
 | stuck_low and stuck_high | both low |
 | trimmed frequency, step 6 | within ±1.0% of 8.00 MHz (the specification's trim row) |
-| last count of the search against the count of step 6 | within 0.1% of each other |
+| last count of the search against the count of step 6, made only when count belongs to the returned code (below) | within 0.1% of each other, the step-6 count scaled to the search's window |
 | supply current, clock running | at most 450 µA with the trim logic stopped |
 | power-down current, en low | at most 200 nA (screened at test temperature, guaranteed at 85 °C by design) |
 | stored code read back | equal to the returned code |
+
+count holds the window of the search's last trial, not of the returned code. Six trials end on the odd code
+of the final pair, and the search keeps the nearer code of that pair (document Trim logic, Search), so count
+belongs to the returned code only when that code is odd and the search took six trials (done after about
+24 ms), or when the returned code is 0 and the search took its seventh trial of code 0 (done after about
+28 ms). For any other returned code count belongs to its neighbour, one trim step away, and this check is
+not made; a part is not rejected on it.
 
 A part that fails any check is rejected. Do not retry the search with a moved target to force a pass, since
 the drift budget over supply and temperature assumes the trim error of the row above.

@@ -31,21 +31,25 @@ the nominal codes below are likely about one code higher than the macro's.
 
 ## Results
 
-Run: `make yield` on this commit, 1000 samples a corner, seed 1. The corners come from the model bench
+Run: `make yield` on commit 927cd0c, 1000 samples a corner, seed 1. The corners come from the model bench
 on the extracted osc_core with the other blocks from their schematics, at 1.8 V and 27 C, with the running
 blocks of the macro around the core.
 
 | corner | nominal code | nominal error | codes of the samples | trimmed error of the samples | within 1% | failures |
 |---|---|---|---|---|---|---|
-| tt | 33 | +0.33% | 21 to 42 | -0.47 to +0.47% | 100.0% | 0 |
-| ss_cold | 4 | +0.39% | 0 to 13 | -4.16 to +0.44% | 95.6% | 44, all at code 0 |
-| ff_hot | 63 | +2.98% | 55 to 63 | -0.38 to +10.39% | 26.8% | 732, all at code 63 |
+| tt | 31 | -0.17% | 17 to 40 | -0.45 to +0.45% | 100.0% | 0 |
+| ss_cold | 2 | -0.32% | 0 to 11 | -6.22 to +0.43% | 80.5% | 195, all at code 0 |
+| ff_hot | 63 | +0.66% | 49 to 63 | -0.45 to +11.44% | 59.1% | 409, all at code 63 |
 
 The trim yield misses at both process ends, and every failure is a sample that runs out of codes. At the
-trim point the nominal parts need codes from 4 (slow) to about 67 (fast, where code 63 still gives 8.24
-MHz), a span that the 64 codes do not hold. The previous record, made before Cc and the running blocks
-came into the model, had code 63 at 8.16 MHz (+2.02%) there. The ladder is centred on tt in the core bench
-(8.00 MHz between codes 31 and 32, tools/r1_targets.csv), while the model of the running macro lies about
-1.2% below the core bench at tt, so tt now trims at code 33 and the slow end keeps its margin while the
-fast end loses more. The alpha mismatch of the conveyors then spreads the untrimmed frequency by several
-percent (codes 21 to 42 at tt), so samples leave the range at both ends, and at fast process most of them.
+trim point the nominal parts need codes from 2 (slow) to just beyond 63 (fast, where code 63 gives 8.05
+MHz), a span that the 64 codes barely hold, and the alpha mismatch of the conveyors spreads the untrimmed
+frequency by several percent (codes 17 to 40 at tt), so samples leave the range at both ends. The ladder was
+fitted on the core bench for 8.23 MHz between codes 31 and 32 (tools/r1_targets.csv), while the model of the
+running macro lies about 2.6% below the core bench at tt (7.914 against 8.124 MHz at code 32), so tt trims at code 31.
+
+The record trims each sample on the model, so it assumes that the macro's clock runs at every code that the
+search visits. The macro does not meet that assumption at tt: its clock leaves the small orbit and stops
+after a move from code 32 to 16 (code_move at tt, extracted core, commit 927cd0c), the move that the search
+makes first on every part whose code 32 counts below target, which is every sample here whose code lies
+below 32. The 100% at tt holds only under that assumption (open item amp_loop_start).
