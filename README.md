@@ -87,29 +87,30 @@ its twin matched, comes from the trimstep bench on the extracted core (same whol
 | ss_cold | 8.33 | 6.53 | 5.15 | 15.8 to 19.9 |
 | ff_hot | 13.04 | 10.28 | 8.15 | 35.5 to 77.7 |
 
-The whole of `.ci/run` took 27 min 45 s of wall time on 8 cores in a clean clone of commit 9a33c90 with an
-empty HOME, and ended green: osc_core's row 190 s, weirtrim's rows 1164 s and its faults 162 s, the rest
-being the installation, the 115 tests and the 17 mutants of the measurement code (all caught). In the whole
-run of commit 927cd0c named above weirtrim took 2021 s for its rows and 337 s for its faults, with hand runs
-of other decks sharing the 8 cores, so the times below are longer than the bench alone takes. Each ngspice
-run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
-build/signoff/weirtrim/spec`), was in that run:
+The whole of `.ci/run` took 57 min 14 s of wall time on 8 cores in a clean clone of commit ad8443a with an
+empty HOME, and ended green with the same figures as the whole run above: osc_core's row 292 s, weirtrim's
+rows 2516 s and its faults 386 s, the rest being the installation, the 117 tests and the 17 mutants of the
+measurement code (all caught). On commit 9a33c90, before U2's X loop was mended, the same run took 27 min
+45 s; every transient bench of the macro now takes about twice as long, and the cause has not been looked
+into. The longest runs are the amploop bench (1330 s a corner) and the trim bench (470 s a point). Each
+ngspice run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
+build/signoff/weirtrim/spec`), was in that CI run:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 45.5 | 993 |
-| ccii_dc | 30 | 0.2 | 1 |
-| clock | 3 | 18.6 | 380 |
-| cmpoffset | 30 | 0.5 | 1 |
-| model | 3 | 3.0 | 65 |
-| powerdown | 1 | 0.5 | 27 |
-| pulses | 3 | 10.0 | 203 |
-| stability | 3 | 9.8 | 246 |
-| startup | 24 | 59.5 | 185 |
-| trim | 9 | 54.8 | 411 |
-| trimflow | 1 | 4.6 | 273 |
-| trimlogic | 1 | 3.8 | 225 |
-| trimstep | 3 | 13.4 | 306 |
+| amploop | 3 | 62.0 | 1330 |
+| ccii_dc | 30 | 0.3 | 1 |
+| clock | 3 | 17.3 | 360 |
+| cmpoffset | 30 | 0.7 | 2 |
+| model | 3 | 4.0 | 93 |
+| powerdown | 1 | 0.5 | 31 |
+| pulses | 3 | 13.7 | 286 |
+| stability | 3 | 10.8 | 288 |
+| startup | 24 | 73.1 | 235 |
+| trim | 9 | 63.4 | 470 |
+| trimflow | 1 | 6.0 | 358 |
+| trimlogic | 1 | 5.1 | 305 |
+| trimstep | 3 | 14.3 | 343 |
 
 ## Commands
 
