@@ -477,9 +477,11 @@ def ladder(canvas, x0, y_top, r2_devices, ladder_devices, avoid=()):
     column_switches = sorted((d for d in switches if d.nodes[0] not in ends), key=lambda d: natural(d.nodes[0]))
     groups = sorted({d.nodes[1] for d in taps.values()}, key=natural)
     columns = sorted({d.nodes[2] for d in taps.values()}, key=natural)
-    for chain in [string]:
-        if any(one.nodes[1] != other.nodes[0] for one, other in zip(chain, chain[1:])):
-            sys.exit("osc_core.py: a resistor string is not written in series order")
+    if any(one.nodes[1] != other.nodes[0] for one, other in zip(string, string[1:])):
+        sys.exit("osc_core.py: a resistor string is not written in series order")
+    # a chain that ends where another begins is one string written out of order
+    if any(one[-1].nodes[1] == other[0].nodes[0] for one in chains for other in chains if one is not other):
+        sys.exit("osc_core.py: a resistor string is not written in series order")
     length = string[0].size("l")
     height = 2 * dv.HEAD + length
     finger = dv.snap(next(iter(taps.values())).size("w"))
@@ -508,13 +510,15 @@ def ladder(canvas, x0, y_top, r2_devices, ladder_devices, avoid=()):
     fixed = len(chains)
     head = [(number, index, piece) for number, chain in enumerate(chains) for index, piece in enumerate(chain)]
     head += [(fixed, index, string[index]) for index in range(len(string)) if index not in slot]
+    # each chain after the first starts 2 um clear of the one before
+    gaps = {(number, index) for k, (number, index, _) in enumerate(head) if k and head[k - 1][0] != number}
     clear = lambda x: all(abs(x - other) > 0.9 for other in avoid)
     # slide the head row until its rising ends miss the risers from above
     for shift in [step * 0.25 for step in range(200)]:
         x, places, at = start + shift, [], {}
         for number, index, piece in head:
             width = dv.snap(piece.size("w"))
-            if number > 0 and index == min(i for n, i, _ in head if n == number):
+            if (number, index) in gaps:
                 x += 2.0
             places.append((x, width))
             at[number, index] = (x, width)
