@@ -124,59 +124,29 @@ xbnoff bn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 * The pair is degenerated so that it stays linear over the detector's whole range, and its output current is
 * bounded at the cell current. Its tails stay on during pre, where the equalized holds give it no input,
 * so that its mirror is settled when pre falls.
+* Keep the degeneration light. With 19 units the integrator moved the gate by about 1.5 mV/us for the
+* largest error a dead core gives, and an envelope that a code move or a corner started off its set point
+* ran into the large orbit or decayed before the gate followed.
 xotaon tailgate en_int bn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xotaoff tailgate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtailref srcref tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half the cell current a side, since a ratio error between the sides reaches the input times I R
 xtaildet srcdet tailgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinref mirror filt_ref srcref vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, large area for offset
 xindet gate filt_det srcdet vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrdeg0 srcref deg1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 19 units
+xrdeg0 srcref deg1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 4 units; with the devices' 1/gm in weak inversion the pair's gm is 1/(5.4 units)
 xrdeg1 deg1 deg2 vss sky130_fd_pr__res_high_po w=0.35 l=101
 xrdeg2 deg2 deg3 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg3 deg3 deg4 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg4 deg4 deg5 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg5 deg5 deg6 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg6 deg6 deg7 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg7 deg7 deg8 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg8 deg8 deg9 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg9 deg9 deg10 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg10 deg10 deg11 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg11 deg11 deg12 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg12 deg12 deg13 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg13 deg13 deg14 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg14 deg14 deg15 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg15 deg15 deg16 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg16 deg16 deg17 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg17 deg17 deg18 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrdeg18 deg18 srcdet vss sky130_fd_pr__res_high_po w=0.35 l=101
-* acquisition gear
-* For about 2 us after pre the pair's degeneration is mostly shorted, which raises the loop's gain and integrator
-* rate, so that a start level some tens of mV off the gate the core needs is pulled in before the envelope leaves
-* the conveyors' linear range. The loop then returns to its own crossover with the integrator already settled.
-xtcharge tramp plow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ 0.2 uA
-xtpre tramp pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtoff tramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xctimer tramp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF, about 2 us
-xtinvp fast_drive tramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtinvn fast_drive tramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Let the switch's gate fall over about a microsecond. An abrupt end leaves the gear's proportional share of the
-* OTA current on the gate as a step, which kicks a start that is still far from the set point the wrong way.
-xrfast fast_drive fast vss sky130_fd_pr__res_high_po w=0.35 l=1016  $ 1 Mohm with 1 pF
-xcfast fast vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xfastpre fast pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ full gate from the fall of pre
-xfast deg2 fast deg17 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ shorts 15 of 19 pieces, about four times the gm
+xrdeg3 deg3 srcdet vss sky130_fd_pr__res_high_po w=0.35 l=101
 
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low Vt, so the diode leaves the pair its headroom when slow and cold
 xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * integrator with series-R zero
 * The start OTA charges Ci through the bypass during pre, so the bypass must pass tens of uA with little drop.
-xrzero0 gate zres1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 5 units, 500 kohm
+xrzero0 gate zres1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 3 units, 300 kohm, for margin with the light degeneration
 xrzero1 zres1 zres2 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrzero2 zres2 zres3 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrzero3 zres3 zres4 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrzero4 zres4 zero vss sky130_fd_pr__res_high_po w=0.35 l=101
-xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, zero near 27 kHz for margin at the lowest-gain corner
+xrzero2 zres2 zero vss sky130_fd_pr__res_high_po w=0.35 l=101
+xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, zero near 44 kHz
 xbypn gate pre zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low Vt pair, so the bypass conducts over the whole ramp when slow and cold
 xbypp gate pre_b zero vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

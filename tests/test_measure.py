@@ -167,6 +167,37 @@ def test_pulses_report_the_shortest_of_highs_and_lows(supply, capsys, case, shor
     assert figures["min_low_pct"] == [pytest.approx(low, abs=0.05)]
 
 
+
+# codemove bench
+
+def test_codemove_times_the_clock_after_the_move(supply, capsys):
+    measure.codemove(CASES / "codemove_ok")
+    found = printed(capsys)
+    # code 16's last rising edge before its stop lies within a period of 29 us
+    assert 20.8 < found["hold_us_code16"][0] <= 21.0
+    assert found["hold_us_code48"][0] > 31.8
+    assert sorted(found["hold_us"]) == sorted(found["hold_us_code16"] + found["hold_us_code48"])
+    assert abs(found["f_mhz_code48"][0] - 7.5) < 0.01
+    assert "f_mhz_code16" not in found
+    assert abs(found["n1_amp_mv_code48"][0] - 100) < 2
+
+
+def test_codemove_refuses_a_clock_that_is_dead_before_the_move(supply, tmp_path):
+    for code in (16, 48):
+        lines = (CASES / "codemove_ok" / f"move_{code}").read_text().split("\n")
+        rows = [line for line in lines[1:] if line.strip()]
+        # hold the clock low until 9 us, so that nothing rises before the move at 8 us
+        flat = []
+        for row in rows:
+            words = row.split()
+            if float(words[0]) < 9e-6:
+                words[1] = "0.0"
+            flat.append(" ".join(words))
+        (tmp_path / f"move_{code}").write_text("\n".join([lines[0]] + flat) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.codemove(tmp_path)
+
+
 # building blocks
 
 def test_harmonics_of_a_known_distortion():

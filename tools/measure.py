@@ -330,6 +330,34 @@ def pulses(folder):
     report("high_pulses", len(highs))
 
 
+
+MOVE_TIME = 8.0e-6
+MOVE_GAP = 1.0e-6
+
+
+def codemove(folder):
+    """How long the clock runs after the select lines move from code 32 (the move time of sel_move.inc)."""
+    level = corner_vdd() / 2
+    for code in (16, 48):
+        wave = read_wrdata(folder / f"move_{code}")
+        time, clk = wave["time"], wave["v(clk)"]
+        rises = crossings(time, clk, level)
+        before = rises[rises < MOVE_TIME]
+        if len(before) < 2 or MOVE_TIME - before[-1] > MOVE_GAP:
+            raise MeasureError(f"code {code}: the clock at code 32 is not running when the select lines move")
+
+        # the clock stops at the first gap of a microsecond without a rising edge, or at the end of the run
+        edges = np.concatenate([[before[-1]], rises[rises >= MOVE_TIME], [time[-1]]])
+        gaps = np.flatnonzero(np.diff(edges) > MOVE_GAP)
+        stop = edges[gaps[0]] if len(gaps) else edges[-2]
+        report("hold_us", 1e6 * (stop - MOVE_TIME))
+        report(f"hold_us_code{code}", 1e6 * (stop - MOVE_TIME))
+        late = time >= time[-1] - 3.0e-6
+        report(f"n1_amp_mv_code{code}", 1e3 * np.ptp(wave["v(xdut.n1)"][late]) / 2)
+        if not len(gaps):
+            report(f"f_mhz_code{code}", frequency(time, clk, level, time[-1] - 3.0e-6, time[-1]) / 1e6)
+
+
 LOOP_HEADROOM = 0.1
 LOOP_SETTLE_CYCLES = 16
 LOOP_RUNNING = 2.0e-6
@@ -475,8 +503,8 @@ def amploop(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses"):
-        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses", "codemove"):
+        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses|codemove")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         globals()[sys.argv[1]](folder)

@@ -22,7 +22,7 @@ from model.netlist import NetlistError  # noqa: E402
 TARGET_HZ = 8.0e6
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
-RUN_US = 10.0
+RUN_US = 20.0
 WINDOW_US = 4.0
 DRIFT = 0.001
 HARNESS = ROOT / "tests" / "logic" / "trim_tester_tb.sv"

@@ -104,6 +104,20 @@ def pulses_case(name, short_high, short_low):
     write(f"{name}/pulses", {"time": time, "v(clk)": clk, "v(en)": en})
 
 
+
+def codemove_case():
+    """Select lines moved at 8 us of a 40 us run: code 16 stops 21 us after the move, code 48 runs to the end."""
+    for code, hertz, stop in ((16, 9.0e6, 29.0e-6), (48, 7.5e6, 41.0e-6)):
+        edges = np.arange(0.5e-6, min(stop, 40.0e-6), 1 / hertz)
+        corners = np.concatenate([edges + offset for offset in (-EDGE / 2, EDGE / 2, 0.5 / hertz - EDGE / 2,
+                                                                0.5 / hertz + EDGE / 2)])
+        time = np.unique(np.concatenate([[0.0, 40.0e-6], corners[corners < 40.0e-6],
+                                         np.arange(37.0e-6, 40.0e-6, 20e-9)]))
+        clk = clock_wave(time, edges, [0.5 / hertz] * len(edges), overshoot=0.0)
+        n1 = 0.59 + np.where(time < stop, 0.1, 0.0) * np.sin(2 * np.pi * hertz * time)
+        write(f"codemove_ok/move_{code}", {"time": time, "v(clk)": clk, "v(xdut.n1)": n1})
+
+
 def garbled_cases():
     """A wrdata file cut inside its last row, one with a word among the numbers, one with a header only."""
     text = (HERE / "clock_ok" / "clock_32").read_text().split("\n")
@@ -125,6 +139,7 @@ def main():
     trimstep_case("trimstep_short", 0.7, rows=63)
     pulses_case("pulses_short_high", 50e-9, 62.5e-9)
     pulses_case("pulses_short_low", 62.5e-9, 45e-9)
+    codemove_case()
     garbled_cases()
 
 
