@@ -143,10 +143,12 @@ xmirout gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 
 
 * integrator with series-R zero
 * The start OTA charges Ci through the bypass during pre, so the bypass must pass tens of uA with little drop.
-xrzero0 gate zres1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 3 units, 300 kohm, for margin with the light degeneration
+xrzero0 gate zres1 vss sky130_fd_pr__res_high_po w=0.35 l=101  $ 5 units, 500 kohm
 xrzero1 zres1 zres2 vss sky130_fd_pr__res_high_po w=0.35 l=101
-xrzero2 zres2 zero vss sky130_fd_pr__res_high_po w=0.35 l=101
-xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, zero near 44 kHz
+xrzero2 zres2 zres3 vss sky130_fd_pr__res_high_po w=0.35 l=101
+xrzero3 zres3 zres4 vss sky130_fd_pr__res_high_po w=0.35 l=101
+xrzero4 zres4 zero vss sky130_fd_pr__res_high_po w=0.35 l=101
+xcint zero vss sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, zero near 27 kHz for margin at the lowest-gain corner
 xbypn gate pre zero vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low Vt pair, so the bypass conducts over the whole ramp when slow and cold
 xbypp gate pre_b zero vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
