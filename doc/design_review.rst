@@ -378,3 +378,13 @@ corner and the code, and a faster loop for the first microseconds), so they are 
      - M
      - Claims narrowed to their runs; check narrowed; en after vdd.
      - clock_hold, code_move, enable_ramp at tt.
+   * - H12
+     - After U2's X loop was mended, the search's first move at tt (code 32 to 16) stopped the clock, tt at
+       1.62 V and -40 C ran 8.6% slow out of a large orbit, and ff parts lost their duty as the large orbit
+       collapsed at code 63; the benches were too short to see it, and the trim bench never moved the code.
+     - S
+     - The integrating OTA keeps the acquisition gear's gain at all times (4 degeneration units, gear
+       removed), at the cost of the amp_loop row at tt; the clock bench runs 16 us, the trim bench 20 us a
+       point, and a codemove bench with the row search_move moves the running macro from code 32 to 16 and 48.
+     - clock, trim (trim_vt) and codemove (search_move) at every corner, whole run; amploop for the loop's
+       margin; the document amp_loop, attempts 22 to 24.

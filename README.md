@@ -30,47 +30,47 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 927cd0c, with
-osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
-schematics. The weirtrim configuration ended `SIGNOFF OPEN`: every row that failed is on the list of open
-items, signoff/pending, with its reason, and the three planted faults were caught. The datasheet
-(doc/datasheet.md) holds the same figures with their curves.
+The figures below come from the whole run `signoff run signoff/weirtrim.toml` of the design of commit
+f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on
+their schematics; the CI run named below printed the same figures. The weirtrim configuration ends `SIGNOFF
+OPEN`: every row that fails is on the list of open items, signoff/pending, with its reason, and the three
+planted faults are caught. The datasheet (doc/datasheet.md) holds the same figures with their curves.
 
-At tt the clock bench's 6 us hold codes 0, 32 and 63 in the small orbit (55, 107 and 95 mV at n1) with
-49.81 to 50.14% duty and 427 uA, the trim search on the model's table returns code 31, and the trimmed
-clock is within 0.24% of 8.00 MHz with the model within 0.07% of it. The amplitude loop's start and hold
-are open at tt too (open item amp_loop_start): held at one code for 60 us (clock_hold, tools/ngrun at tt,
-extracted core, commit 927cd0c), the clock leaves the small orbit and stops at codes 8, 12, 15, 16, 20 and
-24, and code 0 stops at 8 us and restarts in a large orbit at 28 us; a running clock whose code moves from
-32 to 16 stops 22 us after the move (code_move). Codes 31, 32, 33, 39, 40, 47, 48, 55, 56 and 63 hold. Away from
-tt code 0 stops at ss_cold, every code runs in a large orbit at ff_hot, and in the mismatch samples some
-codes stop or orbit, which leaves the start-up, duty, amplitude-loop and trim rows missed or unmeasured
-there. Raise en only once vdd is within 1.62 to 1.98 V (Ports).
+At tt the clock bench holds codes 32 and 63 in the small orbit for its 16 us (115 and 113 mV at n1, 49.74
+and 50.03% duty, 426 uA), the trim search on the model's table returns code 31, the trimmed clock is within
+0.32% of 8.00 MHz with the model within 0.17% of it, and the drift from 1.62 to 1.98 V and -40 to 85 C stays
+within -2.90 to +1.91% at code 31. The search's first move on the running macro, from code 32 to 16 or 48,
+keeps the clock running at tt and at slow process (codemove). The amplitude loop is still open (open item
+amp_loop_start): code 0 runs in a large orbit at tt and ff_hot and stops at ss_cold, fast process starts code
+32 in a large orbit whose end stops the clock, the loop that holds these cases overshoots 45.9% on the
+amploop bench at tt, and in the mismatch samples code 0 orbits or stops. The start-up, duty and amplitude-loop
+rows and the trim rows at slow process stay missed. Raise en only once vdd is within 1.62 to 1.98 V (Ports).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_tt | 7.2 to 8.8 MHz | 7.901 MHz | tt, code 32 | met |
-| main_corners | 5.6 to 11.0 MHz | 6.352 to 7.901 MHz | code 32 | met |
-| trim_corner | -1 to 1% | -0.24% at tt (code 31); no settled clock at ff (code 63, stuck_high) and at ss (code 2) | 1.8 V, 27 C | open |
-| trim_vt | -5 to 5% | -3.00 to +1.92% at three points; no settled clock at 1.62 V, -40 C and at 1.98 V, 27 C and 85 C | tt, code 31 | open |
-| model_agree | -0.5 to 0.5% | +0.07% at tt; none at ss and ff | 1.8 V, 27 C | open |
-| startup | 4 us | 12 of 24 runs with a code that never settles; 0.73 to 5.55 us where both settle | mismatch samples at every corner | open |
-| duty | 45 to 55% | 49.81 to 50.14% at tt, codes 0, 32 and 63 over the clock bench's 6 us (codes that stop later are named above); 50.01 and 50.19% at ss_cold codes 32 and 63, no clock at code 0; 51.0 to 60.8% at ff_hot | every corner | open |
-| idd | 450 uA | 426.0 to 427.0 uA | tt, codes 0, 32 and 63 | met |
+| main_tt | 7.2 to 8.8 MHz | 7.904 MHz | tt, code 32 | met |
+| main_corners | 5.6 to 11.0 MHz | 7.904 MHz at tt, 6.352 MHz at ss_cold; at ff_hot code 32 leaves its large orbit and the clock stops at about 13 us, inside the window | code 32 | open |
+| trim_corner | -1 to 1% | -0.32% at tt (code 31), +0.52% at ff (code 63, stuck_high); the clock stops at ss (code 2) | 1.8 V, 27 C | open |
+| trim_vt | -5 to 5% | -2.90 to +1.91% at all six points | tt, code 31 | met |
+| model_agree | -0.5 to 0.5% | +0.17% at tt, +0.17% at ff; none at ss | 1.8 V, 27 C | open |
+| startup | 4 us | 7 of 24 runs with a code that never settles; 0.74 to 6.87 us where both settle | mismatch samples at every corner | open |
+| duty | 45 to 55% | 53.02, 49.74 and 50.03% at tt codes 0 (in its large orbit), 32 and 63; 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | every corner, last 3 us of 16 us | open |
+| idd | 450 uA | 425.7 to 426.5 uA | tt, codes 0, 32 and 63 | met |
 | ipd | 200 nA | 68.2 nA | ff_hot | met |
 | trim_step | 0.8% | 0.775% in the core bench with idle next stages; missed in the running macro at the sel_hi group boundaries, 0.899% at codes 31 to 32 and larger at the higher boundaries, up to 0.922% at codes 55 to 56 (open item running_trim_step) | ss_cold; tt | met in the core bench, missed in the running macro |
 | stability | 45 deg | 45.7 deg, U2's X loop with osc_core's load | ff_hot | met |
-| amp_loop | 30% | 17.5% at tt, 0.17% at ss_cold; ff_hot refused (no held envelope before the step) | every corner | open |
+| amp_loop | 30% | 45.9% (up) and 9.1% (down) at tt, 21.9% (up) at ss_cold; ff_hot not measured (the up step takes the envelope into the large orbit) | every corner | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 75.52 ns, 0.092 ns, 0 | routed logic | met |
 | core_f (osc_core) | 5.6 to 11.0 MHz | 6.53 to 10.28 MHz | ss_cold to ff_hot, code 32, core alone | met |
-| clk_pulse (project) | 40% of a period | 39.62% | ff_hot | open |
-| duty_mismatch (project) | 45 to 55% | 37.6 to 64.4%, not measured in 10 of 24 samples | start-up samples | open |
-| amp_mismatch (project) | 85 to 130 mV | 0.0038 to 330 mV | start-up samples | open |
+| clk_pulse (project) | 40% of a period | 39.61% | ff_hot | open |
+| duty_mismatch (project) | 45 to 55% | 46.3 to 73.3% where measured, not measured in 6 of 24 runs | start-up samples | open |
+| amp_mismatch (project) | 85 to 130 mV | 0.0076 to 588 mV | start-up samples | open |
+| search_move (project) | clock running 30 us after the move | runs through both moves at tt and ss; stops at ff, where code 32 starts in the large orbit | every process corner, 1.8 V, 27 C | open |
 | vmid_impedance (project) | 50 ohm | 32.5 ohm | ff_hot | met |
 | comparator_offset (project) | 3 mV sigma | 2.54 mV | tt, 30 samples | met |
 | conveyor_ierr, conveyor_vos1, conveyor_vos2 (project) | 1.5 uA, 3 mV, 3 mV sigma | 2.67 uA, 4.02 mV, 5.23 mV | tt, 30 samples | open |
-| thd (stretch) | -40 dBc | -47.8 to -14.2 dBc | every corner | missed |
+| thd (stretch) | -40 dBc | -46.9 to -14.8 dBc | every corner | missed |
 | jitter (stretch) | 50 ps rms | 393 to 505 ps, estimate from .noise | model | missed |
 
 The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in netgen's LVS

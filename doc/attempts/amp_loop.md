@@ -298,3 +298,41 @@ clock, code 32 runs at 101.9 mV and code 63 at 70.0 mV. ff_hot: unchanged, every
 (305 to 330 mV, duty 52.2 to 61.8%). The search for the cause at ss_cold found the replica's slices cut off
 (design failure note on the replica slices at ss_cold). Result: tt holds every code in the small orbit; the
 row stays listed for ss_cold and ff_hot with the figures of the whole run named in the README.
+
+## Attempt 22
+
+Held at one code for 40 us after U2's X loop was mended, codes 16 and 24 at tt grew through the set point with
+the loss gate almost still, left the small orbit and stopped, ff_hot code 63 collapsed out of its large orbit
+into a 50 mV swing, and ss, 1.8 V, 27 C, code 32 decayed and stopped for 22 us (design failure note on the
+slow integrator). The integrating OTA's pair now keeps 4 of its 19 degeneration units at all times, the level
+of the acquisition gear, and the gear is removed. Runs: copies of the clock deck with the loop's nodes saved,
+tools/ngrun, 24 to 40 us, extracted core. tt code 16 settles at 231 mV peak to peak at n1, ff_hot code 63 at
+240 mV from 8 us, ss code 32 dips to 37 mV and settles at 227 mV, tt at 1.62 V and -40 C code 31 holds
+220 mV, and a move from code 32 to 16 at 8 us returns to the small orbit within 6 us. The whole run of this
+design (`signoff run signoff/weirtrim.toml`, run on the working tree that became commit f423ab4, extracted core) met trim_vt at all six points
+(-2.90 to +1.91%) and trim_corner at ff (+0.52%, code 63), but the amploop bench gave 45.9% of overshoot at
+tt (crossover 0.36 MHz, 31 degrees) against 17.5% before, and at ff_hot the clock at code 32 now leaves
+its large orbit at 13 us with the gate about 200 mV above the small orbit's need and stops. Result: the
+cases above hold and the amp_loop row is lost at tt; attempt 24 tried a lower gain, and this form is kept.
+
+## Attempt 23
+
+The start level at ff_hot lies about 80 mV of gate below the need at code 32 (1.308 V at the fall of pre
+against about 1.39 V). A current that is the excess of a PTAT sink on the bias cell's diode over a fixed
+source from plow, mirrored twelve times into the replica, was meant to add start level only when hot and
+fast. Runs: copies of the clock deck at tt and ff_hot, code 32, 10 us, extracted core. The excess was not
+zero at tt: the start rose to 1.412 V at tt and 1.534 V at ff_hot, and both cores decayed and stopped.
+Result: taken back; the balance of the two currents would need its own bench at every corner.
+
+## Attempt 24
+
+With the 4 units kept, the loop's gain was lowered again in three forms, each run on the amploop bench's up
+step at tt (copies of the deck, tools/ngrun, extracted core): 9 units of degeneration with 8 pF gave 30.8%
+and 38 degrees, 6 units with 10 pF 37.2% and 35.5 degrees, and a zero resistor of 3 units with 12 pF 28.7%
+and 42 degrees. The last was run in full (`signoff run signoff/weirtrim.toml --only spec` on commit 13414bb,
+extracted core): amp_loop met at tt (28.7% and 12.0%) and ss_cold (3.0% and 3.1%), but after the move from
+code 32 to 16 at tt the core went into the large orbit, was pulled out at 15 us into a stopped clock,
+restarted into the large orbit at 24 us and stopped again at 36 us, and at tt code 0 ran at 55.85% duty in
+its large orbit. Result: taken back (commit f423ab4); the zero resistor stays at 5 units, and the amp_loop
+row is missed at tt with the figures of attempt 22. A loop that is fast for a large error and slower near its
+set point would need both, and was not tried.
