@@ -57,7 +57,7 @@ rows and the trim rows at slow process stay missed. Raise en only once vdd is wi
 | duty | 45 to 55% | 53.02, 49.74 and 50.03% at tt codes 0 (in its large orbit), 32 and 63; 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | every corner, last 3 us of 16 us | open |
 | idd | 450 uA | 425.7 to 426.5 uA | tt, codes 0, 32 and 63 | met |
 | ipd | 200 nA | 68.2 nA | ff_hot | met |
-| trim_step | 0.8% | 0.775% in the core bench with idle next stages; missed in the running macro at the sel_hi group boundaries, 0.899% at codes 31 to 32 and larger at the higher boundaries, up to 0.922% at codes 55 to 56 (open item running_trim_step) | ss_cold; tt | met in the core bench, missed in the running macro |
+| trim_step | 0.8% | 0.775% in the core bench with idle next stages; missed in the running macro at the sel_hi group boundaries, 0.899% at codes 31 to 32 and larger at the higher boundaries, up to 0.922% at codes 55 to 56 (clock_hold on commit 927cd0c, not run again; open item running_trim_step) | ss_cold; tt | met in the core bench, missed in the running macro |
 | stability | 45 deg | 45.7 deg, U2's X loop with osc_core's load | ff_hot | met |
 | amp_loop | 30% | 45.9% (up) and 9.1% (down) at tt, 21.9% (up) at ss_cold; ff_hot not measured (the up step takes the envelope into the large orbit) | every corner | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
@@ -74,7 +74,7 @@ rows and the trim rows at slow process stay missed. Raise en only once vdd is wi
 | jitter (stretch) | 50 ps rms | 393 to 505 ps, estimate from .noise | model | missed |
 
 The drawn core passes KLayout's and Magic's DRC with no error and matches its schematic in netgen's LVS
-(`signoff run signoff/osc_core.toml` on commit 927cd0c, SIGNOFF PASS, 263 s for its row), its area is
+(`signoff run signoff/osc_core.toml` in the CI run of commit 2ae0c3c, SIGNOFF PASS, 303 s for its row), its area is
 73 872 um2, and its planted fault, a missing via under a ladder tap, is caught by LVS. The macro's planted
 faults are caught by their rows: the ibias input switches of bias tied on (ipd), U2's Miller capacitor
 shrunk from 6 to 4 um square (stability, 25.6 degrees), and a sign slip in the search's distance
@@ -87,30 +87,31 @@ its twin matched, comes from the trimstep bench on the extracted core (same whol
 | ss_cold | 8.33 | 6.53 | 5.15 | 15.8 to 19.9 |
 | ff_hot | 13.04 | 10.28 | 8.15 | 35.5 to 77.7 |
 
-The whole of `.ci/run` took 57 min 14 s of wall time on 8 cores in a clean clone of commit ad8443a with an
-empty HOME, and ended green with the same figures as the whole run above: osc_core's row 292 s, weirtrim's
-rows 2516 s and its faults 386 s, the rest being the installation, the 117 tests and the 17 mutants of the
-measurement code (all caught). On commit 9a33c90, before U2's X loop was mended, the same run took 27 min
-45 s; every transient bench of the macro now takes about twice as long, and the cause has not been looked
-into. The longest runs are the amploop bench (1330 s a corner) and the trim bench (470 s a point). Each
-ngspice run uses one thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
+The whole of `.ci/run` took 80 min 42 s of wall time on 8 cores in a clean clone of commit 2ae0c3c with an
+empty HOME, and ended green with the same figures as the whole run above: osc_core's row 303 s, weirtrim's
+rows 3880 s and its faults 404 s, the rest being the installation, the 119 tests and the 17 mutants of the
+measurement code (all caught). The run on commit ad8443a took 57 min 14 s; the clock bench now runs 16 us
+instead of 6, the trim bench 20 us a point instead of 10, and the codemove bench is new. The longest runs are
+the codemove bench (1507 s a corner) and the amploop bench (1405 s a corner). Each ngspice run uses one
+thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
 build/signoff/weirtrim/spec`), was in that CI run:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 62.0 | 1330 |
-| ccii_dc | 30 | 0.3 | 1 |
-| clock | 3 | 17.3 | 360 |
-| cmpoffset | 30 | 0.7 | 2 |
-| model | 3 | 4.0 | 93 |
-| powerdown | 1 | 0.5 | 31 |
-| pulses | 3 | 13.7 | 286 |
-| stability | 3 | 10.8 | 288 |
-| startup | 24 | 73.1 | 235 |
-| trim | 9 | 63.4 | 470 |
-| trimflow | 1 | 6.0 | 358 |
-| trimlogic | 1 | 5.1 | 305 |
-| trimstep | 3 | 14.3 | 343 |
+| amploop | 3 | 66.4 | 1405 |
+| ccii_dc | 30 | 0.4 | 1 |
+| clock | 3 | 54.7 | 1161 |
+| cmpoffset | 30 | 0.8 | 2 |
+| codemove | 3 | 70.3 | 1507 |
+| model | 3 | 4.1 | 90 |
+| powerdown | 1 | 0.6 | 38 |
+| pulses | 3 | 14.9 | 306 |
+| stability | 3 | 12.2 | 337 |
+| startup | 24 | 80.7 | 255 |
+| trim | 9 | 109.3 | 770 |
+| trimflow | 1 | 6.0 | 361 |
+| trimlogic | 1 | 5.0 | 301 |
+| trimstep | 3 | 16.4 | 410 |
 
 ## Commands
 

@@ -42,3 +42,7 @@ core. Phase margins in degrees:
 
 Every loop keeps the stability row's 45 degrees at every crossing. U2's X loop has the least to spare:
 45.07 degrees at ff_hot_low_supply, where fast devices at 1.62 V and 85 C meet the low resistor corner.
+
+The amplitude loop was made faster on commit f423ab4 (document amp_loop, attempt 22). None of the runs of
+this document was made again on it; the stability bench, whose loops do not pass through the amplitude loop's OTA,
+gives the same figures at tt, ss_cold and ff_hot in the whole run named in the README.

@@ -73,7 +73,7 @@ the search's first move from code 32 to 16 or 48 at tt and slow process, and sto
 impedance is 32.5 Ω or less from 6 to 11 MHz; the comparator's offset is 2.54 mV σ; the conveyors' current
 error and offsets are 2.67 µA, 4.02 mV and 5.23 mV σ against 1.5 µA and 3 mV.
 The drawn core passes Magic and KLayout DRC with no error and matches in netgen LVS
-(`signoff run signoff/osc_core.toml` on commit 927cd0c), and its area is 73 872 µm².
+(`signoff run signoff/osc_core.toml` in the CI run of commit 2ae0c3c), and its area is 73 872 µm².
 
 ## Open rows
 

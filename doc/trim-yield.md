@@ -49,7 +49,10 @@ fitted on the core bench for 8.23 MHz between codes 31 and 32 (tools/r1_targets.
 running macro lies about 2.6% below the core bench at tt (7.914 against 8.124 MHz at code 32), so tt trims at code 31.
 
 The record trims each sample on the model, so it assumes that the macro's clock runs at every code that the
-search visits. The macro does not meet that assumption at tt: its clock leaves the small orbit and stops
-after a move from code 32 to 16 (code_move at tt, extracted core, commit 927cd0c), the move that the search
-makes first on every part whose code 32 counts below target, which is every sample here whose code lies
-below 32. The 100% at tt holds only under that assumption (open item amp_loop_start).
+search visits. On commit 927cd0c the macro did not meet that assumption at tt: its clock left the small orbit
+and stopped after a move from code 32 to 16, the search's first move on every part whose code 32 counts
+below target. With the faster amplitude loop of commit f423ab4 the move from code 32 to 16 or 48 keeps the
+clock running at tt and at slow process, and stops it at fast process, where code 32 starts in a large orbit
+(codemove bench, row search_move, extracted core). The later moves of the search and the codes of the
+mismatch samples were not run on the macro, so the 100% at tt still rests on that assumption (open item
+amp_loop_start). The record itself was not run again on f423ab4.
