@@ -167,7 +167,6 @@ def test_pulses_report_the_shortest_of_highs_and_lows(supply, capsys, case, shor
     assert figures["min_low_pct"] == [pytest.approx(low, abs=0.05)]
 
 
-
 # codemove bench
 
 def test_codemove_times_the_clock_after_the_move(supply, capsys):

@@ -330,7 +330,6 @@ def pulses(folder):
     report("high_pulses", len(highs))
 
 
-
 MOVE_TIME = 8.0e-6
 MOVE_GAP = 1.0e-6
 

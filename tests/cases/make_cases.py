@@ -104,7 +104,6 @@ def pulses_case(name, short_high, short_low):
     write(f"{name}/pulses", {"time": time, "v(clk)": clk, "v(en)": en})
 
 
-
 def codemove_case():
     """Select lines moved at 8 us of a 40 us run: code 16 stops 21 us after the move, code 48 runs to the end."""
     for code, hertz, stop in ((16, 9.0e6, 29.0e-6), (48, 7.5e6, 41.0e-6)):
