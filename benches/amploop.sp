@@ -17,7 +17,7 @@ ven end 0 pwl(0 0 20n 0 20.2n {vdd})
 ren end en 1k
 cen en 0 10f
 
-* macro blocks, with the loop's supply on its own ammeter
+* macro blocks wired as in weirtrim.spice, the comparator on x2 and n1, with the loop's supply on its own ammeter
 xbias ibias en_int vdd 0 nbias pbias bias
 xenable en clk vdd 0 vmid nbias en_int pre settle enable
 xvmid vdd 0 en_int pre nbias pbias vmid vamp_buf n1 n2 vmid n1 n2 fvf0 fvf0 fvf1 fvf1 fvf2 fvf2 vmid_buf
@@ -25,9 +25,12 @@ xcore n1 n2 x1 x2 vmid sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 s
 + sel_lo0 sel_lo1 sel_lo2 sel_lo3 sel_lo4 sel_lo5 sel_lo6 sel_lo7 vdd 0 nbias pbias osc_core
 vloop vdd vdd_loop 0
 xloop n1 x1 vmid vamp pre settle en_int vdd_loop 0 nbias pbias sel_hi0 sel_hi1 sel_hi2 sel_hi3 sel_hi4 sel_hi5 sel_hi6 sel_hi7 amp_loop
-xcomp n1 n2 en_int pre vdd 0 nbias pbias clk comparator
+xcomp x2 n1 en_int pre vdd 0 nbias pbias clk comparator
 cclk clk 0 50f
 cwvamp vamp_buf 0 5f
+cwvmid vmid 0 20f  $ weirtrim.spice's estimated wire loads
+cwnbias nbias 0 10f
+cwpbias pbias 0 10f
 
 * set-point divider
 * The loop's vamp comes from 18 equal kit pieces on the bench supply, 7/18 of vdd as in vmid_buf. A step on

@@ -197,6 +197,35 @@ def test_codemove_refuses_a_clock_that_is_dead_before_the_move(supply, tmp_path)
         measure.codemove(tmp_path)
 
 
+# hold bench
+
+def test_hold_counts_a_clock_with_a_gap_as_the_search_would(supply, capsys):
+    measure.hold(CASES / "hold_squeg")
+    found = printed(capsys)
+    # from 20 to 100 us the clock runs for 74.35 us at 9 MHz; the gap ends on edges up to a period outside it
+    assert 5.65 < found["gap_us"][0] < 5.65 + 2 / 9
+    assert found["f_period_mhz"][0] == pytest.approx(9.0, abs=0.01)
+    assert found["f_count_mhz"][0] == pytest.approx(9.0 * 74.35 / 80, abs=0.02)
+    assert found["count_err_pct"][0] == pytest.approx(100 * (74.35 / 80 - 1), abs=0.3)
+    assert abs(found["n1_amp_mv"][0] - 100) < 2
+
+
+def test_hold_gives_a_stopped_clock_the_whole_window_as_its_gap(supply, capsys, tmp_path):
+    lines = (CASES / "hold_squeg" / "hold_32").read_text().split("\n")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and float(words[0]) >= 15e-6:
+            words[1] = "0.0"
+        rows.append(" ".join(words))
+    (tmp_path / "hold_32").write_text("\n".join([lines[0]] + rows) + "\n")
+    measure.hold(tmp_path)
+    found = printed(capsys)
+    assert found["gap_us"] == [pytest.approx(80.0)]
+    assert found["f_count_mhz"] == [0.0]
+    assert np.isnan(found["f_period_mhz"][0])
+
+
 # building blocks
 
 def test_harmonics_of_a_known_distortion():

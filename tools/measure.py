@@ -357,6 +357,37 @@ def codemove(folder):
             report(f"f_mhz_code{code}", frequency(time, clk, level, time[-1] - 3.0e-6, time[-1]) / 1e6)
 
 
+HOLD_START = 20.0e-6
+
+
+def hold(folder):
+    """The clock at code 32 over 20 us to the end, counted as the trim search counts it, and its longest gap."""
+    level = corner_vdd() / 2
+    wave = read_wrdata(folder / "hold_32")
+    time, clk = wave["time"], wave["v(clk)"]
+    stop = time[-1]
+    rises = crossings(time, clk, level)
+    if stop < HOLD_START + 10.0e-6:
+        raise MeasureError(f"the run ends at {1e6 * stop:.3g} us, too soon after {1e6 * HOLD_START:.0f} us")
+    inside = rises[rises >= HOLD_START]
+
+    # the search counts edges over its window, while the median period gives the frequency of the running clock
+    count_hz = len(inside) / (stop - HOLD_START)
+    edges = np.concatenate([[HOLD_START], inside, [stop]])
+    report("f_count_mhz", count_hz / 1e6)
+    report("gap_us", 1e6 * float(np.diff(edges).max()))
+    if len(inside) >= 3:
+        period_hz = 1 / float(np.median(np.diff(inside)))
+        report("f_period_mhz", period_hz / 1e6)
+        report("count_err_pct", 100 * (count_hz / period_hz - 1))
+    else:
+        # a clock with no periods to take a median of has no running frequency
+        report("f_period_mhz", math.nan)
+        report("count_err_pct", math.nan)
+    late = time >= stop - 3.0e-6
+    report("n1_amp_mv", 1e3 * np.ptp(wave["v(xdut.n1)"][late]) / 2)
+
+
 LOOP_HEADROOM = 0.1
 LOOP_SETTLE_CYCLES = 16
 LOOP_RUNNING = 2.0e-6
@@ -502,8 +533,8 @@ def amploop(folder):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses", "codemove"):
-        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses|codemove")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses", "codemove", "hold"):
+        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses|codemove|hold")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         globals()[sys.argv[1]](folder)

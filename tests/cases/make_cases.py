@@ -117,6 +117,20 @@ def codemove_case():
         write(f"codemove_ok/move_{code}", {"time": time, "v(clk)": clk, "v(xdut.n1)": n1})
 
 
+def hold_case():
+    """Code 32 held 100 us at 9 MHz, the clock dead from 40 to 45.65 us, the squeg of one cycle."""
+    hertz = 9.0e6
+    edges = np.arange(0.5e-6, 100.0e-6, 1 / hertz)
+    edges = edges[(edges < 40.0e-6) | (edges >= 45.65e-6)]
+    corners = np.concatenate([edges + offset for offset in (-EDGE / 2, EDGE / 2, 0.5 / hertz - EDGE / 2,
+                                                            0.5 / hertz + EDGE / 2)])
+    time = np.unique(np.concatenate([[0.0, 100.0e-6], corners[corners < 100.0e-6],
+                                     np.arange(97.0e-6, 100.0e-6, 20e-9)]))
+    clk = clock_wave(time, edges, [0.5 / hertz] * len(edges), overshoot=0.0)
+    n1 = 0.59 + 0.1 * np.sin(2 * np.pi * hertz * time)
+    write("hold_squeg/hold_32", {"time": time, "v(clk)": clk, "v(xdut.n1)": n1})
+
+
 def garbled_cases():
     """A wrdata file cut inside its last row, one with a word among the numbers, one with a header only."""
     text = (HERE / "clock_ok" / "clock_32").read_text().split("\n")
@@ -139,6 +153,7 @@ def main():
     pulses_case("pulses_short_high", 50e-9, 62.5e-9)
     pulses_case("pulses_short_low", 62.5e-9, 45e-9)
     codemove_case()
+    hold_case()
     garbled_cases()
 
 
