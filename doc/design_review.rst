@@ -388,3 +388,9 @@ corner and the code, and a faster loop for the first microseconds), so they are 
        point, and a codemove bench with the row search_move moves the running macro from code 32 to 16 and 48.
      - clock, trim (trim_vt) and codemove (search_move) at every corner, whole run; amploop for the loop's
        margin; the document amp_loop, attempts 22 to 24.
+   * - H13
+     - With the macro's comparator wiring, missing from the amploop bench, the envelope grows past its set
+       point (124.6% at tt); code 32 squegs at fast process.
+     - S
+     - Not mended; amploop rewired, hold added.
+     - amploop, hold; amp_loop attempts 25 to 27.

@@ -30,9 +30,9 @@ simulates its extracted netlist.
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/weirtrim.toml` of the design of commit
-f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on
-their schematics; the CI run named below printed the same figures. The weirtrim configuration ends `SIGNOFF
+The figures below come from the whole run `signoff run signoff/weirtrim.toml` of commit 924aac7, whose
+circuits are those of commit f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance
+only) and the other blocks on their schematics. The weirtrim configuration ends `SIGNOFF
 OPEN`: every row that fails is on the list of open items, signoff/pending, with its reason, and the three
 planted faults are caught. The datasheet (doc/datasheet.md) holds the same figures with their curves.
 
@@ -41,25 +41,30 @@ and 50.03% duty, 426 uA), the trim search on the model's table returns code 31, 
 0.32% of 8.00 MHz with the model within 0.17% of it, and the drift from 1.62 to 1.98 V and -40 to 85 C stays
 within -2.90 to +1.91% at code 31. The search's first move on the running macro, from code 32 to 16 or 48,
 keeps the clock running at tt and at slow process (codemove). The amplitude loop is still open (open item
-amp_loop_start): code 0 runs in a large orbit at tt and ff_hot and stops at ss_cold, fast process starts code
-32 in a large orbit whose end stops the clock, the loop that holds these cases overshoots 45.9% on the
-amploop bench at tt, and in the mismatch samples code 0 orbits or stops. The start-up, duty and amplitude-loop
-rows and the trim rows at slow process stay missed. Raise en only once vdd is within 1.62 to 1.98 V (Ports).
+amp_loop_start and the design failure note on the envelope's growth above its set point). With the
+comparator wired as in the macro, the amploop bench's up step overshoots 124.7% at tt. At fast process code
+32 squegs, at ff_hot and at the trim conditions of a fast part alike: its large orbit collapses, the clock
+stops and restarts, over and over (hold bench). The search on the running macro would miscount its first
+trial there, so the trim row is not met at fast process. At tt code 0 leaves the small orbit inside the clock
+bench's window, and its large orbit collapses soon after: in a 60 us copy of the clock deck its clock stops
+from about 16 to 39 us and again from about 51 us. Code 0 stops at ss_cold, and in the mismatch samples code
+0 orbits or stops. The start-up, duty and amplitude-loop rows and the trim rows at slow and fast process stay
+missed. Raise en only once vdd is within 1.62 to 1.98 V (Ports).
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
 | main_tt | 7.2 to 8.8 MHz | 7.904 MHz | tt, code 32 | met |
-| main_corners | 5.6 to 11.0 MHz | 7.904 MHz at tt, 6.352 MHz at ss_cold; at ff_hot code 32 leaves its large orbit and the clock stops at about 13 us, inside the window | code 32 | open |
-| trim_corner | -1 to 1% | -0.32% at tt (code 31), +0.52% at ff (code 63, stuck_high); the clock stops at ss (code 2) | 1.8 V, 27 C | open |
+| main_corners | 5.6 to 11.0 MHz | 7.904 MHz at tt, 6.352 MHz at ss_cold; none at ff_hot, where code 32 squegs: its large orbit collapses and the clock stops and restarts, repeatedly | code 32 | open |
+| trim_corner | -1 to 1% | -0.32% at tt (code 31); not met at ff, where code 32 squegs at the trim conditions and the search on the running macro miscounts its first trial (the macro at code 63, the code the search returns on the model's table, runs at +0.52%); the clock stops at ss (code 2) | 1.8 V, 27 C | open |
 | trim_vt | -5 to 5% | -2.90 to +1.91% at all six points | tt, code 31 | met |
 | model_agree | -0.5 to 0.5% | +0.17% at tt, +0.17% at ff; none at ss | 1.8 V, 27 C | open |
 | startup | 4 us | 7 of 24 runs with a code that never settles; 0.74 to 6.87 us where both settle | mismatch samples at every corner | open |
-| duty | 45 to 55% | 53.02, 49.74 and 50.03% at tt codes 0 (in its large orbit), 32 and 63; 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | every corner, last 3 us of 16 us | open |
+| duty | 45 to 55% | 49.74 and 50.03% at tt codes 32 and 63; code 0 at tt gives 53.02% in a large orbit at the end of the 16 us run, and that orbit collapses soon after and its clock stops, so the row is not met there; 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | every corner, last 3 us of 16 us | open |
 | idd | 450 uA | 425.7 to 426.5 uA | tt, codes 0, 32 and 63 | met |
 | ipd | 200 nA | 68.2 nA | ff_hot | met |
 | trim_step | 0.8% | 0.775% in the core bench with idle next stages; missed in the running macro at the sel_hi group boundaries, 0.899% at codes 31 to 32 and larger at the higher boundaries, up to 0.922% at codes 55 to 56 (clock_hold on commit 927cd0c, not run again; open item running_trim_step) | ss_cold; tt | met in the core bench, missed in the running macro |
 | stability | 45 deg | 45.7 deg, U2's X loop with osc_core's load | ff_hot | met |
-| amp_loop | 30% | 45.9% (up) and 9.1% (down) at tt, 21.9% (up) at ss_cold; ff_hot not measured (the up step takes the envelope into the large orbit) | every corner | open |
+| amp_loop | 30% | 124.7% (up) and 10.8% (down) at tt, 61.1% (up) and 0.09% (down) at ss_cold; none at ff_hot, where the envelope is 225 mV before the up step and 42.5 mV after it | every corner, comparator on x2 and n1 as in the macro | open |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL in Icarus | met |
 | flow_setup, flow_hold, flow_route | 0 ns, 0 ns, 0 | 75.52 ns, 0.092 ns, 0 | routed logic | met |
 | core_f (osc_core) | 5.6 to 11.0 MHz | 6.53 to 10.28 MHz | ss_cold to ff_hot, code 32, core alone | met |
@@ -67,6 +72,8 @@ rows and the trim rows at slow process stay missed. Raise en only once vdd is wi
 | duty_mismatch (project) | 45 to 55% | 46.3 to 73.3% where measured, not measured in 6 of 24 runs | start-up samples | open |
 | amp_mismatch (project) | 85 to 130 mV | 0.0076 to 588 mV | start-up samples | open |
 | search_move (project) | clock running 30 us after the move | runs through both moves at tt and ss; stops at ff, where code 32 starts in the large orbit | every process corner, 1.8 V, 27 C | open |
+| hold_gap (project) | 0.3 us without a clock edge, code 32 held 100 us | 0.127 us at tt, 0.158 us at ss_cold; 14.48 us at ff_hot, where code 32 squegs (3.45 MHz counted over 20 to 100 us against 8.81 MHz by its median period) | every corner | open |
+| hold_gap_trim (project) | 0.3 us without a clock edge, code 32 held 100 us | 0.127 us at tt, 0.160 us at ss; 5.36 us at ff, where code 32 squegs (5.85 MHz counted against 9.86 MHz) | every process corner, 1.8 V, 27 C | open |
 | vmid_impedance (project) | 50 ohm | 32.5 ohm | ff_hot | met |
 | comparator_offset (project) | 3 mV sigma | 2.54 mV | tt, 30 samples | met |
 | conveyor_ierr, conveyor_vos1, conveyor_vos2 (project) | 1.5 uA, 3 mV, 3 mV sigma | 2.67 uA, 4.02 mV, 5.23 mV | tt, 30 samples | open |
@@ -87,31 +94,30 @@ its twin matched, comes from the trimstep bench on the extracted core (same whol
 | ss_cold | 8.33 | 6.53 | 5.15 | 15.8 to 19.9 |
 | ff_hot | 13.04 | 10.28 | 8.15 | 35.5 to 77.7 |
 
-The whole of `.ci/run` took 80 min 42 s of wall time on 8 cores in a clean clone of commit 2ae0c3c with an
-empty HOME, and ended green with the same figures as the whole run above: osc_core's row 303 s, weirtrim's
-rows 3880 s and its faults 404 s, the rest being the installation, the 119 tests and the 17 mutants of the
-measurement code (all caught). The run on commit ad8443a took 57 min 14 s; the clock bench now runs 16 us
-instead of 6, the trim bench 20 us a point instead of 10, and the codemove bench is new. The longest runs are
-the codemove bench (1507 s a corner) and the amploop bench (1405 s a corner). Each ngspice run uses one
+The whole run of commit 924aac7 took 4655 s for weirtrim's rows and 245 s for its faults on 8 cores,
+with three hand runs of ngspice beside it for its first half hour. The CI run of commit 2ae0c3c, before
+the hold bench, took 80 min 42 s of wall time in a clean clone with an empty HOME, of which osc_core's row
+took 303 s. The hold bench adds six runs of 100 us, the longest 1195 s. Each ngspice run uses one
 thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
-build/signoff/weirtrim/spec`), was in that CI run:
+build/signoff/weirtrim/spec`), was in the whole run of commit 924aac7:
 
 | bench | runs | summed run time (min) | longest run (s) |
 |---|---|---|---|
-| amploop | 3 | 66.4 | 1405 |
-| ccii_dc | 30 | 0.4 | 1 |
-| clock | 3 | 54.7 | 1161 |
-| cmpoffset | 30 | 0.8 | 2 |
-| codemove | 3 | 70.3 | 1507 |
-| model | 3 | 4.1 | 90 |
-| powerdown | 1 | 0.6 | 38 |
-| pulses | 3 | 14.9 | 306 |
-| stability | 3 | 12.2 | 337 |
-| startup | 24 | 80.7 | 255 |
-| trim | 9 | 109.3 | 770 |
-| trimflow | 1 | 6.0 | 361 |
-| trimlogic | 1 | 5.0 | 301 |
-| trimstep | 3 | 16.4 | 410 |
+| amploop | 3 | 45.1 | 960 |
+| ccii_dc | 30 | 0.3 | 1 |
+| clock | 3 | 62.7 | 1304 |
+| cmpoffset | 30 | 0.6 | 1 |
+| codemove | 3 | 57.0 | 1185 |
+| hold | 6 | 106.4 | 1195 |
+| model | 3 | 2.7 | 66 |
+| powerdown | 1 | 0.7 | 39 |
+| pulses | 3 | 8.5 | 173 |
+| stability | 3 | 10.4 | 280 |
+| startup | 24 | 93.9 | 296 |
+| trim | 9 | 132.7 | 986 |
+| trimflow | 1 | 4.3 | 257 |
+| trimlogic | 1 | 3.4 | 202 |
+| trimstep | 3 | 14.4 | 341 |
 
 ## Commands
 

@@ -38,26 +38,26 @@ document Trim logic) is separate synthesisable logic on the digital supply.
 
 ## Characteristics
 
-The figures come from the whole run `signoff run signoff/weirtrim.toml` of the design of commit f423ab4,
-with osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
+The figures come from the whole run `signoff run signoff/weirtrim.toml` of commit 924aac7, whose circuits
+are those of commit f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
 schematics. Jitter is a model figure.
 
 | parameter | condition | limit | figure | source | status |
 |---|---|---|---|---|---|
 | untrimmed frequency, code 32 | tt | 7.2 to 8.8 MHz | 7.904 MHz | extracted core | met |
-| untrimmed frequency, code 32 | every corner | 5.6 to 11.0 MHz | 6.352 MHz (ss_cold) and 7.904 MHz (tt); at ff_hot the clock stops at about 13 µs (large orbit ending) | extracted core | open |
+| untrimmed frequency, code 32 | every corner | 5.6 to 11.0 MHz | 6.352 MHz (ss_cold) and 7.904 MHz (tt); none at ff_hot, where code 32 squegs: its large orbit collapses and the clock stops and restarts, repeatedly | extracted core | open |
 | trimmed frequency error | tt, 1.8 V, 27 °C | ±1% | -0.32% (code 31) | extracted core | met |
-| trimmed frequency error | ff, 1.8 V, 27 °C | ±1% | +0.52% (code 63, stuck_high) | extracted core | met |
+| trimmed frequency error | ff, 1.8 V, 27 °C | ±1% | not met: code 32, the search's first trial, squegs at these conditions, so the search on the running macro miscounts it; the macro at code 63, the code the search returns on the model's table (stuck_high), runs at +0.52% | extracted core | open |
 | trimmed frequency error | ss, 1.8 V, 27 °C | ±1% | no clock at code 2 after 1.98 µs | extracted core | open |
 | drift, code trimmed at 1.8 V, 27 °C | tt, 1.62 to 1.98 V, -40 to 85 °C | ±5% | -2.90 to +1.91% | extracted core | met |
 | model against the macro | 1.8 V, 27 °C | ±0.5% | +0.17% (tt), +0.17% (ff), none at ss | model and extracted core | open |
 | start-up, enable to periods within 2% | every corner, 8 mismatch samples, codes 0 and 63 | 4 µs | 7 of 24 runs with a code that never settles; 0.74 to 6.87 µs where both settle | extracted core | open |
-| duty cycle | every corner, codes 0, 32, 63, last 3 µs of 16 µs | 45 to 55% | 49.74 to 53.02% at tt (code 0 in its large orbit); 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | extracted core | open |
+| duty cycle | every corner, codes 0, 32, 63, last 3 µs of 16 µs | 45 to 55% | 49.74 and 50.03% at tt codes 32 and 63; code 0 at tt gives 53.02% in a large orbit at the end of the 16 µs run, and that orbit collapses soon after and its clock stops, so the row is not met there; 50.02 and 50.21% at ss_cold codes 32 and 63, no clock at code 0; 49.81% at ff_hot code 63, 61.01% at code 0, no clock at code 32 | extracted core | open |
 | supply current | tt, every code | 450 µA | 425.7 to 426.5 µA at codes 0, 32 and 63 | extracted core | met |
 | power-down current | ff_hot | 200 nA | 68.2 nA | schematic | met |
 | largest trim step | every corner | 0.8% | 0.775% in the core bench with idle next stages (ss_cold); missed in the running macro (tt, commit 927cd0c): 0.899% at codes 31 to 32, rising to 0.922% at codes 55 to 56 across the sel_hi group boundaries, and 0.806% at codes 32 to 33 inside a group | extracted core | missed in the running macro |
 | phase margin of every feedback amplifier | every corner | 45° | 45.7° (U2's X loop with osc_core's load, ff_hot) | U2 on its schematic, osc_core's load typed in | met |
-| amplitude-loop overshoot | every corner | 30% | 45.9% and 9.1% (tt), 21.9% (ss_cold); no held envelope to step at ff_hot | extracted core | open |
+| amplitude-loop overshoot, comparator on x2 and n1 as in the macro | every corner | 30% | 124.7% and 10.8% (tt), 61.1% and 0.09% (ss_cold); no held envelope to step at ff_hot (225 mV before the up step, 42.5 mV after it) | extracted core | open |
 | trim logic bench failures | RTL, Icarus | 0 | 0 | RTL | met |
 | trim logic reset failures | RTL, Icarus | 0 | 0 | RTL | met |
 | trim logic setup slack | slow corner, 5% derate | 0 ns | 75.52 ns | routed logic | met |
@@ -69,7 +69,9 @@ schematics. Jitter is a model figure.
 The project's own rows of the same run: the shortest clock pulse over enables and disables is 39.61% of a
 period at ff_hot against 40%; the duty cycle and the amplitude in the start-up samples are missed (46.3 to
 73.3% where measured, 0.0076 to 588 mV at n1 against 85 to 130 mV); the clock keeps running for 30 µs after
-the search's first move from code 32 to 16 or 48 at tt and slow process, and stops at fast process; vmid's
+the search's first move from code 32 to 16 or 48 at tt and slow process, and stops at fast process; code 32
+held 100 µs from en runs without a gap at tt and slow process (longest 0.127 to 0.160 µs between edges) and
+squegs at fast process, with gaps of up to 14.48 µs at ff_hot and 5.36 µs at ff, 1.8 V, 27 °C; vmid's
 impedance is 32.5 Ω or less from 6 to 11 MHz; the comparator's offset is 2.54 mV σ; the conveyors' current
 error and offsets are 2.67 µA, 4.02 mV and 5.23 mV σ against 1.5 µA and 3 mV.
 The drawn core passes Magic and KLayout DRC with no error and matches in netgen LVS
@@ -77,16 +79,20 @@ The drawn core passes Magic and KLayout DRC with no error and matches in netgen 
 
 ## Open rows
 
-The macro is held back by its amplitude loop's start. The start level does not match the loss that the core
-needs at every code and corner, and a start far off its need ends in the large orbit or a stopped clock until
-the loop pulls it in. The loop is now fast enough that code 16 holds for 40 µs at tt and the search's first move,
-from code 32 to 16 or 48, keeps the clock running there, but at the price of its small-signal margin (45.9%
-of overshoot at tt against 30%). Code 0 runs in a large orbit at tt and ff_hot and stops at ss_cold; fast
-process starts code 32 in a large orbit whose end stops the clock about 13 µs after en; slow process at the
-trim conditions stops the search's code 2; and in the mismatch samples code 0 orbits or stops. Every open row,
+The macro is held back by its amplitude loop. The start level does not match the loss that the core needs
+at every code and corner, and above its set point the core's envelope grows by itself faster than the loop
+follows (design failure note on the envelope's growth above its set point). The search's first move at tt,
+from code 32 to 16 or 48, keeps the clock running, but with the comparator wired as in the macro the amploop
+bench's up step overshoots 124.7% at tt against 30%. At fast process code 32 squegs, at ff_hot and at the
+trim conditions of a fast part alike: its large orbit collapses, the clock stops and restarts, over and over
+(hold bench), so the search on the running macro would miscount its first trial and the trim row is not met
+at fast process. At tt code 0 leaves the small orbit inside the clock bench's window, and its large orbit
+collapses soon after: in a 60 µs copy of the clock deck (tools/ngrun, extracted core, the circuits of commit
+f423ab4) its clock stops from about 16 to 39 µs and again from about 51 µs. Code 0 stops at ss_cold, slow
+process at the trim conditions stops the search's code 2, and in the mismatch samples code 0 orbits or stops. Every open row,
 with its figures and reason, is in signoff/pending, and the attempts are recorded in the documents amp_loop and
-startup under doc/attempts/. The trim range ends near 8.00 MHz at fast process (8.05 MHz at code 63 in the
-model), so fast parts are flagged stuck_high by the search even when they trim within 1%.
+startup under doc/attempts/. On the model's table the trim range ends near 8.00 MHz at fast process (8.05 MHz at code 63), so the
+search on that table flags fast parts stuck_high.
 
 ## Curves
 

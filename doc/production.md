@@ -24,6 +24,8 @@ from that point, so the part must be trimmed at these conditions.
 1. Power the part and let vdd settle. Hold rst_n of trim_search low.
 2. Raise en of the macro. The macro presets its capacitors and starts, and clk runs at its untrimmed
    frequency. Wait 100 µs before the next step, so that the amplitude loop has settled. trim_search applies code 32 from reset.
+   At fast process code 32 does not settle in that time: it squegs (hold bench, rows hold_gap and
+   hold_gap_trim in signoff/pending), so this sequence does not yet trim fast parts.
 3. Release rst_n, wait at least two reference cycles, and raise start for one reference cycle. If you use
    a reference other than 1 MHz, first write target_count = 8.00 MHz × window / f_ref and the window through
    load (the window is never shorter than 4000 reference cycles).

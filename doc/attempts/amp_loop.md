@@ -336,3 +336,45 @@ restarted into the large orbit at 24 us and stopped again at 36 us, and at tt co
 its large orbit. Result: taken back (commit f423ab4); the zero resistor stays at 5 units, and the amp_loop
 row is missed at tt with the figures of attempt 22. A loop that is fast for a large error and slower near its
 set point would need both, and was not tried.
+
+## Attempt 25
+
+With the comparator wired as in weirtrim.spice (x2 and n1) the amploop bench's up step at tt, code 48, takes
+the envelope from 122.1 to 173.0 mV and overshoots 124.6% (fit 0.441 MHz, 24.9 degrees), and at code 31 the
+envelope does not settle after the step: it swings between about 70 and 280 mV of amplitude for the 28 us
+that follow. At ff, 1.8 V, 27 C with low resistors and capacitors, code 32 squegs: its large orbit collapses at
+about 9 us, the clock is dead to about 15 us, and the cycle repeats every 14 us. The loop's gain was lowered
+in three forms. Runs: copies of the amploop deck's up step at tt and of the clock deck with the loop's nodes
+saved at ff, 1.8 V, 27 C, low resistors and capacitors, tools/ngrun, 52 and 40 us, extracted core.
+- 8 degeneration units: 192.6% at code 48 (fit 0.178 MHz, 47.5 degrees); at ff code 32 the large orbit
+  lasts to about 15 us, and the clock is then dead from about 17 us to the end of the run at 40 us.
+- 8 units and a zero resistor of 3 units: 214.2% (fit 0.100 MHz, 48.4 degrees).
+- 12 units: 219.5% (fit 0.084 MHz, 52.8 degrees); at ff the large orbit lasts to about 21 us, and the clock
+  is dead from about 23 us to the end of the run.
+In each form the up step runs the envelope from about 245 to 550 mV peak to peak within about 2 us while the
+gate moves by about 10 mV: above its set point the core's envelope grows by itself, and a slower loop lets it
+grow further before pulling it back. The fits' larger margins describe a plant that is a pure integrator,
+which this envelope is not there. Result: taken back; the 4 units, the 5-unit zero resistor and 12 pF stay.
+
+## Attempt 26
+
+The comparator's inputs were fed through series resistors of 30 kohm and of 100 kohm, to take its input
+pair's switching charge off x2 and n1. Runs as in attempt 25. Code 48: 132.1% with 30 kohm and 124.7% with
+100 kohm. Code 31 with 30 kohm: the envelope swings between about 70 and 280 mV of amplitude after the
+step, as without them. At ff code 32 with 30 kohm the squeg is unchanged (dead at about 12 to 15 us, 26 to 30 us and from
+38 us), and with 8 units and 30 kohm it is as with 8 units alone. For comparison the same ff run with the
+comparator on n1 and n2, the amploop bench's former wiring, left the large orbit at 3 us and settled at
+233 mV peak to peak, 9.76 MHz, with the gate at 1.235 V. Result: taken back; the resistors do not change the
+envelope, so the difference between the two wirings is not the comparator's switching charge.
+
+## Attempt 27
+
+The detector's lag was halved: both hold capacitors from 1 to 0.5 pF and both ripple-filter capacitors from
+0.4 to 0.2 pF, and in a second form 0.33 and 0.13 pF. Runs as in attempt 25. Code 48: 130.9% (set amplitude
+131.5 mV, fit 0.347 MHz, 39.9 degrees, detector lag 176 ns) and 146.5% (140.9 mV, 0.288 MHz, 45.8 degrees,
+156 ns). Code 31 with 0.5 pF: 309.8%, in the large orbit from 25 to 31 us. At ff code 32 with 0.5 pF the
+squeg is unchanged, dead from about 12 to 19 us and 28 to 35 us. The larger droop also lifts the set
+amplitude by 8 and 15%. Result: taken back. After three attempts on the loop's gain, its detector and the
+comparator's charge, the amp_loop row at tt and the hold rows at fast process stay missed with the figures of
+the whole run named in the README; the cause lies in the core's envelope above its set point (design failure
+note on the envelope's growth above the set point).
