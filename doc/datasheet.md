@@ -38,9 +38,9 @@ document Trim logic) is separate synthesisable logic on the digital supply.
 
 ## Characteristics
 
-The figures come from the whole run `signoff run signoff/weirtrim.toml` of commit 924aac7, whose circuits
-are those of commit f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance only) and the other blocks on their
-schematics. Jitter is a model figure.
+The figures come from the whole run `signoff run signoff/weirtrim.toml` of commit 924aac7, whose circuits are
+those of commit f423ab4, with osc_core simulated from its extracted layout (Magic, capacitance only) and the
+other blocks on their schematics. Jitter is a model figure.
 
 | parameter | condition | limit | figure | source | status |
 |---|---|---|---|---|---|
@@ -79,20 +79,20 @@ The drawn core passes Magic and KLayout DRC with no error and matches in netgen 
 
 ## Open rows
 
-The macro is held back by its amplitude loop. The start level does not match the loss that the core needs
-at every code and corner, and above its set point the core's envelope grows by itself faster than the loop
+The macro is held back by its amplitude loop. The start level does not match the loss that the core needs at
+every code and corner, and above its set point the core's envelope grows by itself faster than the loop
 follows (design failure note on the envelope's growth above its set point). The search's first move at tt,
 from code 32 to 16 or 48, keeps the clock running, but with the comparator wired as in the macro the amploop
-bench's up step overshoots 124.7% at tt against 30%. At fast process code 32 squegs, at ff_hot and at the
-trim conditions of a fast part alike: its large orbit collapses, the clock stops and restarts, over and over
-(hold bench), so the search on the running macro would miscount its first trial and the trim row is not met
-at fast process. At tt code 0 leaves the small orbit inside the clock bench's window, and its large orbit
-collapses soon after: in a 60 µs copy of the clock deck (tools/ngrun, extracted core, the circuits of commit
-f423ab4) its clock stops from about 16 to 39 µs and again from about 51 µs. Code 0 stops at ss_cold, slow
-process at the trim conditions stops the search's code 2, and in the mismatch samples code 0 orbits or stops. Every open row,
-with its figures and reason, is in signoff/pending, and the attempts are recorded in the documents amp_loop and
-startup under doc/attempts/. On the model's table the trim range ends near 8.00 MHz at fast process (8.05 MHz at code 63), so the
-search on that table flags fast parts stuck_high.
+bench's up step overshoots 124.7% at tt against 30%. At fast process code 32 squegs, at ff_hot and at the trim
+conditions of a fast part alike: its large orbit collapses, the clock stops and restarts, over and over (hold
+bench), so the search on the running macro would miscount its first trial and the trim row is not met at fast
+process. At tt code 0 leaves the small orbit inside the clock bench's window, and its large orbit collapses
+soon after: in a 60 µs copy of the clock deck (tools/ngrun, extracted core, the circuits of commit f423ab4)
+its clock stops from about 16 to 39 µs and again from about 51 µs. Code 0 stops at ss_cold, slow process at
+the trim conditions stops the search's code 2, and in the mismatch samples code 0 orbits or stops. Every open
+row, with its figures and reason, is in signoff/pending, and the attempts are recorded in the documents
+amp_loop and startup under doc/attempts/. On the model's table the trim range ends near 8.00 MHz at fast
+process (8.05 MHz at code 63), so the search on that table flags fast parts stuck_high.
 
 ## Curves
 

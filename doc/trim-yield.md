@@ -50,10 +50,10 @@ running macro lies about 2.6% below the core bench at tt (7.914 against 8.124 MH
 
 The record trims each sample on the model, so it assumes that the macro's clock runs at every code that the
 search visits. On commit 927cd0c the macro did not meet that assumption at tt: its clock left the small orbit
-and stopped after a move from code 32 to 16, the search's first move on every part whose code 32 counts
-below target. With the faster amplitude loop of commit f423ab4 the move from code 32 to 16 or 48 keeps the
-clock running at tt and at slow process, and stops it at fast process, where code 32 starts in a large orbit
+and stopped after a move from code 32 to 16, the search's first move on every part whose code 32 counts below
+target. With the faster amplitude loop of commit f423ab4 the move from code 32 to 16 or 48 keeps the clock
+running at tt and at slow process, and stops it at fast process, where code 32 starts in a large orbit
 (codemove bench, row search_move, extracted core); held alone there for 100 us, code 32 squegs (hold bench,
-row hold_gap_trim), so the search on the running macro would miscount its first trial. The later moves of the search and the codes of the
-mismatch samples were not run on the macro, so the 100% at tt still rests on that assumption (open item
-amp_loop_start). The record itself was not run again on f423ab4.
+row hold_gap_trim), so the search on the running macro would miscount its first trial. The later moves of the
+search and the codes of the mismatch samples were not run on the macro, so the 100% at tt still rests on that
+assumption (open item amp_loop_start). The record itself was not run again on f423ab4.

@@ -358,13 +358,13 @@ which this envelope is not there. Result: taken back; the 4 units, the 5-unit ze
 
 ## Attempt 26
 
-The comparator's inputs were fed through series resistors of 30 kohm and of 100 kohm, to take its input
-pair's switching charge off x2 and n1. Runs as in attempt 25. Code 48: 132.1% with 30 kohm and 124.7% with
-100 kohm. Code 31 with 30 kohm: the envelope swings between about 70 and 280 mV of amplitude after the
-step, as without them. At ff code 32 with 30 kohm the squeg is unchanged (dead at about 12 to 15 us, 26 to 30 us and from
-38 us), and with 8 units and 30 kohm it is as with 8 units alone. For comparison the same ff run with the
-comparator on n1 and n2, the amploop bench's former wiring, left the large orbit at 3 us and settled at
-233 mV peak to peak, 9.76 MHz, with the gate at 1.235 V. Result: taken back; the resistors do not change the
+The comparator's inputs were fed through series resistors of 30 kohm and of 100 kohm, to take its input pair's
+switching charge off x2 and n1. Runs as in attempt 25. Code 48: 132.1% with 30 kohm and 124.7% with 100 kohm.
+Code 31 with 30 kohm: the envelope swings between about 70 and 280 mV of amplitude after the step, as without
+them. At ff code 32 with 30 kohm the squeg is unchanged (dead at about 12 to 15 us, 26 to 30 us and from 38
+us), and with 8 units and 30 kohm it is as with 8 units alone. For comparison the same ff run with the
+comparator on n1 and n2, the amploop bench's former wiring, left the large orbit at 3 us and settled at 233 mV
+peak to peak, 9.76 MHz, with the gate at 1.235 V. Result: taken back; the resistors do not change the
 envelope, so the difference between the two wirings is not the comparator's switching charge.
 
 ## Attempt 27
