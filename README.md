@@ -95,9 +95,11 @@ its twin matched, comes from the trimstep bench on the extracted core (same whol
 | ff_hot | 13.04 | 10.28 | 8.15 | 35.5 to 77.7 |
 
 The whole run of commit 924aac7 took 4655 s for weirtrim's rows and 245 s for its faults on 8 cores,
-with three hand runs of ngspice beside it for its first half hour. The CI run of commit 2ae0c3c, before
-the hold bench, took 80 min 42 s of wall time in a clean clone with an empty HOME, of which osc_core's row
-took 303 s. The hold bench adds six runs of 100 us, the longest 1195 s. Each ngspice run uses one
+with three hand runs of ngspice beside it for its first half hour. The whole of `.ci/run` took 71 min 19 s
+of wall time on 8 cores in a clean clone of commit 8d8b50d with an empty HOME, and ended green with the same
+figures: osc_core's rows 208 s, weirtrim's rows 3676 s and its faults 226 s, the rest being the
+installation, the 121 tests and the 17 mutants of the measurement code (all caught). The hold bench adds six
+runs of 100 us, the longest 1195 s. Each ngspice run uses one
 thread, and the time of each bench, summed over its runs (`python3 tools/run_record.py
 build/signoff/weirtrim/spec`), was in the whole run of commit 924aac7:
 
