@@ -532,9 +532,12 @@ def amploop(folder):
         print(f"loop_idd_ua = {1e6 * float(np.median(cycles[settled, 5][-LOOP_SETTLE_CYCLES:])):.6g}", flush=True)
 
 
+BENCHES = ("clock", "startup", "trimstep", "amploop", "pulses", "codemove", "hold")
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("clock", "startup", "trimstep", "amploop", "pulses", "codemove", "hold"):
-        sys.exit("usage: measure.py clock|startup|trimstep|amploop|pulses|codemove|hold")
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: measure.py {'|'.join(BENCHES)}")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         globals()[sys.argv[1]](folder)

@@ -104,15 +104,19 @@ def pulses_case(name, short_high, short_low):
     write(f"{name}/pulses", {"time": time, "v(clk)": clk, "v(en)": en})
 
 
+def square_clock(edges, hertz, end, fine):
+    """Time points at every clock corner up to end, 20 ns apart from fine on, and a 50% clock on them."""
+    corners = np.concatenate([edges + offset for offset in (-EDGE / 2, EDGE / 2, 0.5 / hertz - EDGE / 2,
+                                                            0.5 / hertz + EDGE / 2)])
+    time = np.unique(np.concatenate([[0.0, end], corners[corners < end], np.arange(fine, end, 20e-9)]))
+    return time, clock_wave(time, edges, [0.5 / hertz] * len(edges), overshoot=0.0)
+
+
 def codemove_case():
     """Select lines moved at 8 us of a 40 us run: code 16 stops 21 us after the move, code 48 runs to the end."""
     for code, hertz, stop in ((16, 9.0e6, 29.0e-6), (48, 7.5e6, 41.0e-6)):
         edges = np.arange(0.5e-6, min(stop, 40.0e-6), 1 / hertz)
-        corners = np.concatenate([edges + offset for offset in (-EDGE / 2, EDGE / 2, 0.5 / hertz - EDGE / 2,
-                                                                0.5 / hertz + EDGE / 2)])
-        time = np.unique(np.concatenate([[0.0, 40.0e-6], corners[corners < 40.0e-6],
-                                         np.arange(37.0e-6, 40.0e-6, 20e-9)]))
-        clk = clock_wave(time, edges, [0.5 / hertz] * len(edges), overshoot=0.0)
+        time, clk = square_clock(edges, hertz, 40.0e-6, 37.0e-6)
         n1 = 0.59 + np.where(time < stop, 0.1, 0.0) * np.sin(2 * np.pi * hertz * time)
         write(f"codemove_ok/move_{code}", {"time": time, "v(clk)": clk, "v(xdut.n1)": n1})
 
@@ -122,11 +126,7 @@ def hold_case():
     hertz = 9.0e6
     edges = np.arange(0.5e-6, 100.0e-6, 1 / hertz)
     edges = edges[(edges < 40.0e-6) | (edges >= 45.65e-6)]
-    corners = np.concatenate([edges + offset for offset in (-EDGE / 2, EDGE / 2, 0.5 / hertz - EDGE / 2,
-                                                            0.5 / hertz + EDGE / 2)])
-    time = np.unique(np.concatenate([[0.0, 100.0e-6], corners[corners < 100.0e-6],
-                                     np.arange(97.0e-6, 100.0e-6, 20e-9)]))
-    clk = clock_wave(time, edges, [0.5 / hertz] * len(edges), overshoot=0.0)
+    time, clk = square_clock(edges, hertz, 100.0e-6, 97.0e-6)
     n1 = 0.59 + 0.1 * np.sin(2 * np.pi * hertz * time)
     write("hold_squeg/hold_32", {"time": time, "v(clk)": clk, "v(xdut.n1)": n1})
 
